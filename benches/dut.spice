@@ -1,0 +1,28 @@
+* Cerastep under test with its bench drive and load
+
+.include $ROOT/build/ctrl/cerastep_ctrl.spice
+.include $ROOT/spice/pga_group4.spice
+.include $ROOT/spice/pga_group2.spice
+.include $ROOT/spice/pga_group1.spice
+.include $ROOT/spice/cerastep.spice
+
+xdut vdd 0 inp inn outp outn vref gain3 gain2 gain1 gain0 step2 step1 step0 load rst_n cerastep
+
+* supply and the system reference
+vsupply vdd 0 {vdd}
+vreference vref 0 1.2
+
+* differential input from 50 Ohm a side, one source for .ac and .noise plus a second tone
+vcommon common 0 {vcm_in}
+vin drive tone2 dc 0 ac 1 sin(0 {tone_a} {tone_f1})
+vtone tone2 0 dc 0 sin(0 {tone_a} {tone_f2})
+epositive source_p common drive 0 0.5
+enegative source_n common drive 0 -0.5
+rsource_p source_p inp 50
+rsource_n source_n inn 50
+
+* modelled filter load on each output
+cload_p outp 0 2p
+rload_p outp 0 10k
+cload_n outn 0 2p
+rload_n outn 0 10k

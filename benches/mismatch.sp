@@ -1,0 +1,25 @@
+Cerastep mismatch sample at the 3 dB step
+
+.include $ROOT/benches/dut.spice
+.include $ROOT/benches/words.spice
+.param code=0 word=7 vcm_in={vdd-0.8} tone_a=0 tone_f1=10meg tone_f2=11meg
+
+.control
+shell rm -f gains.txt
+
+* sweep all codes at step word 7
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code = $code
+  reset
+  op
+  if $code = 15
+    let offset = 1000 * abs(v(outp) - v(outn))
+    echo "offset_mv = $&offset"
+  end
+  ac lin 1 1meg 1meg
+  let gain_db = vdb(outp, outn)
+  echo "7 $code $&gain_db" >> gains.txt
+  destroy all
+end
+.endc
+.end

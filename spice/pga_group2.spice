@@ -1,0 +1,15 @@
+* Cerastep two-cell section
+
+.subckt pga_group2 vdd vss vtop inp inn outp outn vcn vbn vcm en en_n
+
+* Couple the input to vcm
+xcouple vss inp inn cp cn vcm pga_couple2
+
+* Cascade the gain cells
+xcell1 vdd vss vtop cp cn c1p c1n vcn vbn en pga_cell
+xcell2 vdd vss vtop c1p c1n c2p c2n vcn vbn en pga_cell
+
+* Pass the cells or the section input
+xmux vdd vss c2p c2n inp inn outp outn en en_n pga_mux
+
+.ends pga_group2

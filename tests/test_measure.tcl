@@ -1,0 +1,196 @@
+# Tests of the measurement scripts
+
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases]
+set passed 0
+set failed 0
+
+proc check {name condition} {
+    global passed failed
+    if {[uplevel 1 [list expr $condition]]} {
+        incr passed
+        puts "pass  $name"
+    } else {
+        incr failed
+        puts "FAIL  $name"
+    }
+}
+
+proc near {a b tolerance} {
+    return [expr {abs($a - $b) <= $tolerance}]
+}
+
+proc line {word {change {}}} {
+    set gains {}
+    for {set code 0} {$code < 16} {incr code} {
+        set gain [expr {-4.0 + $code * (2.0 + $word / 7.0)}]
+        if {[dict exists $change $code]} {
+            set gain [expr {$gain + [dict get $change $code]}]
+        }
+        lappend gains $gain
+    }
+    return $gains
+}
+
+# Ideal steps give zero errors
+set figures [measure::code_figures 7 [line 7]]
+check "ideal 3 dB range is 45 dB" {[near [dict get $figures range] 45.0 1e-9]}
+check "ideal range error is zero" {[near [dict get $figures range_error_pct] 0.0 1e-9]}
+check "ideal linearity is zero" {[near [dict get $figures linearity_db] 0.0 1e-9]}
+check "ideal sweep is monotonic" {[dict get $figures monotonic] == 1}
+
+# One code 0.4 dB high
+set figures [measure::code_figures 7 [line 7 {7 0.4}]]
+check "linearity of a 0.4 dB bump" {[near [dict get $figures linearity_db] [expr {0.4 * (1 - 1/16.0 - 0.25/340.0)}] 1e-6]}
+check "step error of a 0.4 dB bump" {[near [dict get $figures step_error_db] 0.4 1e-9]}
+set doubled [measure::code_figures 7 [line 7 {7 0.8}]]
+check "a doubled bump doubles the step error" {[near [dict get $doubled step_error_db] 0.8 1e-9]}
+
+# Range errors of both ends, each end the worse in turn
+set low [measure::code_figures 0 [lmap gain [line 0] {expr {$gain * 0.95}}]]
+set high [measure::code_figures 7 [lmap gain [line 7] {expr {$gain * 1.0333333333}}]]
+check "2 dB end 5% short" {[near [dict get $low range_error_pct] 5.0 1e-6]}
+check "3 dB end 3.3% long" {[near [dict get $high range_error_pct] 3.33333 1e-3]}
+check "range target follows the word" {[near [dict get $low target] 30.0 1e-9] && [near [dict get $high target] 45.0 1e-9]}
+
+# A falling step breaks monotonicity
+set figures [measure::code_figures 7 [line 7 {8 -3.5}]]
+check "falling step is caught" {[dict get $figures monotonic] == 0}
+set figures [measure::code_figures 7 [line 7 {8 -2.9}]]
+check "a small step stays monotonic" {[dict get $figures monotonic] == 1}
+
+# Step words at code 15
+set words {}
+for {set word 0} {$word < 8} {incr word} {
+    lappend words [expr {30.0 + 15.0 * $word / 7.0}]
+}
+set figures [measure::word_figures $words]
+check "equal step words give no error" {[near [dict get $figures word_error_db] 0.0 1e-9] && [dict get $figures word_monotonic]}
+set swapped [lreplace $words 3 4 [lindex $words 4] [lindex $words 3]]
+set figures [measure::word_figures $swapped]
+check "swapped words 3 and 4 are not rising" {[dict get $figures word_monotonic] == 0}
+check "swapped words err by one step" {[near [dict get $figures word_error_db] [expr {15.0 / 7.0}] 1e-9]}
+
+# Two tones with known products, on an uneven time grid
+proc two_tone_record {low_product high_product} {
+    set rows {}
+    set pi [expr {acos(-1.0)}]
+    set t 0.0
+    set k 0
+    while {$t <= 3e-6} {
+        set value [expr {0.05 * sin(2 * $pi * 10e6 * $t) + 0.05 * sin(2 * $pi * 11e6 * $t + 0.3)
+            + $low_product * sin(2 * $pi * 9e6 * $t + 1.1) + $high_product * sin(2 * $pi * 12e6 * $t + 2.0)
+            + 0.01}]
+        lappend rows [list $t $value]
+        set t [expr {$t + (0.3 + 0.2 * (($k * 7) % 5)) * 1e-9}]
+        incr k
+    }
+    return $rows
+}
+set minus40 [expr {0.05 * pow(10, -40 / 20.0)}]
+set minus50 [expr {0.05 * pow(10, -50 / 20.0)}]
+set figures [measure::im3 [two_tone_record $minus40 $minus50] 10e6 11e6 2e-6]
+check "lower product at -40 dBc" {[near [dict get $figures im3_low_dbc] -40.0 0.1]}
+check "upper product at -50 dBc" {[near [dict get $figures im3_high_dbc] -50.0 0.1]}
+check "worst side is the lower" {[near [dict get $figures im3_dbc] -40.0 0.1]}
+check "tone amplitude is 50 mV" {[near [dict get $figures tone_low] 0.05 0.0005]}
+set figures [measure::im3 [two_tone_record $minus50 $minus40] 10e6 11e6 2e-6]
+check "worst side is the upper" {[near [dict get $figures im3_dbc] -40.0 0.1] && [near [dict get $figures im3_low_dbc] -50.0 0.1]}
+set figures [measure::im3 [two_tone_record [expr {2 * $minus40}] $minus50] 10e6 11e6 2e-6]
+check "a doubled product reads 6 dB higher" {[near [dict get $figures im3_dbc] -33.98 0.1]}
+
+# Settling of a decaying step under a tone
+proc settle_record {amplitude tau offset} {
+    set times {}; set values {}
+    set pi [expr {acos(-1.0)}]
+    for {set k 0} {$k <= 30000} {incr k} {
+        set t [expr {$k * 2e-9}]
+        set value [expr {$offset + 0.02 * sin(2 * $pi * 1e6 * $t)}]
+        if {$t >= 2e-6} {
+            set value [expr {$value + $amplitude * exp(-($t - 2e-6) / $tau)}]
+        }
+        lappend times $t
+        lappend values $value
+    }
+    return [list $times $values]
+}
+lassign [settle_record 0.5 4e-6 0.01] times values
+set figures [measure::settle $times $values 2e-6 1e-6 0.005]
+set expected [expr {4e-6 * log(0.5 / 0.005)}]
+check "a 4 us decay settles to 5 mV in tau ln(100)" {abs([dict get $figures settle] - $expected) < 1.0e-6}
+check "the final value is the offset" {[near [dict get $figures final] 0.01 0.001]}
+lassign [settle_record 0.5 8e-6 0.01] times values
+set slower [measure::settle $times $values 2e-6 1e-6 0.005]
+check "a doubled time constant doubles the settling" {abs([dict get $slower settle] - 2 * $expected) < 2.0e-6}
+lassign [settle_record -0.5 4e-6 0.01] times values
+set negative [measure::settle $times $values 2e-6 1e-6 0.005]
+check "a falling step settles as a rising one" {abs([dict get $negative settle] - $expected) < 1.0e-6}
+lassign [settle_record 0.0 4e-6 0.01] times values
+set quiet [measure::settle $times $values 2e-6 1e-6 0.005]
+check "no step gives no settling time" {[dict get $quiet settle] < 1e-7}
+check "a switch at the record's end fails" {[catch {measure::settle $times $values 59.5e-6 1e-6 0.005}]}
+set figures [measure::excursion {0 1 2 3} {1.0 1.0 0.7 0.95} 1]
+check "excursion finds a dip below the final value" {[near [dict get $figures excursion] 0.25 1e-12]}
+set figures [measure::excursion {0 1 2 3} {1.0 1.0 1.4 0.95} 1]
+check "excursion finds a rise above the final value" {[near [dict get $figures excursion] 0.45 1e-12]}
+
+# Settling of a tone whose swing grows after a switch
+proc growing_tone {tau} {
+    set times {}; set values {}
+    set pi [expr {acos(-1.0)}]
+    for {set k 0} {$k <= 30000} {incr k} {
+        set t [expr {$k * 2e-9}]
+        set swing 0.002
+        if {$t >= 2e-6} {
+            set swing [expr {0.05 - 0.048 * exp(-($t - 2e-6) / $tau)}]
+        }
+        lappend times $t
+        lappend values [expr {$swing * sin(2 * $pi * 1e6 * $t)}]
+    }
+    return [list $times $values]
+}
+lassign [growing_tone 3e-6] times values
+set figures [measure::envelope_settle $times $values 2e-6 1e-6 0.005]
+set expected [expr {3e-6 * log(0.048 / 0.005)}]
+check "a growing swing settles in tau ln(48/5) plus at most a period" {[dict get $figures settle] > $expected && [dict get $figures settle] < $expected + 1.2e-6}
+check "the final swing is 50 mV" {[near [dict get $figures final] 0.05 0.001]}
+lassign [growing_tone 6e-6] times values
+set slower [measure::envelope_settle $times $values 2e-6 1e-6 0.005]
+check "a doubled time constant nearly doubles the swing settling" {[dict get $slower settle] > 1.8 * $expected}
+set level [measure::settle $times $values 2e-6 1e-6 0.005]
+check "the level alone misses a growing swing" {[dict get $level settle] < 1e-6}
+
+# Bad input must fail
+check "missing file fails" {[catch {measure::read_rows [file join $cases no_such_file.txt] 3}]}
+check "nan in a table fails" {[catch {measure::read_rows [file join $cases gains_garbled.txt] 3}]}
+check "short record fails" {[catch {measure::im3 {{0 0} {1e-6 0.1}} 10e6 11e6 2e-6}]}
+check "repeated code fails" {[catch {measure::gain_table {{7 3 1.0} {7 3 2.0}}}]}
+check "code out of range fails" {[catch {measure::gain_table {{7 16 1.0}}}]}
+
+# Run the command-line scripts on the cases
+proc run_script {script path} {
+    set status [catch {exec tclsh $script $path 2>@1} output]
+    return [list $status $output]
+}
+set sweep [file join $root scripts sweep_figures.tcl]
+lassign [run_script $sweep [file join $cases gains_ideal.txt]] status output
+check "sweep script passes ideal gains" {$status == 0 && [regexp {range_error_pct = 0\.0000} $output]
+    && [regexp {monotonic = 1} $output]}
+lassign [run_script $sweep [file join $cases gains_missing_code.txt]] status output
+check "sweep script refuses a missing code" {$status != 0 && [regexp {lacks code 9} $output]}
+lassign [run_script $sweep [file join $cases gains_garbled.txt]] status output
+check "sweep script refuses a garbled table" {$status != 0}
+lassign [run_script $sweep [file join $cases no_such_file.txt]] status output
+check "sweep script refuses a missing table" {$status != 0}
+lassign [run_script [file join $root scripts im3_figures.tcl] [file join $cases no_such_file.txt]] status output
+check "two-tone script refuses a missing record" {$status != 0}
+
+set settle [file join $root scripts settle_figures.tcl]
+set status [catch {exec tclsh $settle 2e-6 1e-6 0.005 [file join $cases no_such_file.txt] 2>@1} output]
+check "settling script refuses a missing record" {$status != 0}
+set status [catch {exec tclsh $settle 2e-6 1e-6 0.005 [file join $cases gains_ideal.txt] 2>@1} output]
+check "settling script refuses a record without four columns" {$status != 0}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 BENCHES  := sweep mismatch passband two_tone noise power gain_step startup loop step_dac
 CTRL     := build/ctrl/cerastep_ctrl.spice
 
-.PHONY: all build netlists ctrl test gains signoff check pending clean $(BENCHES)
+.PHONY: all build netlists ctrl test gains plots signoff check pending clean $(BENCHES)
 
 all: build
 
@@ -42,12 +42,21 @@ test: build
 
 # One bench at one corner, for example: make sweep CORNER=slow_cold
 $(BENCHES): build
-	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out build/bench/$@_$(CORNER)
 
 # Main job: the gain table at the typical corner
 gains: build
-	$(SIGNOFF) sim $(CONFIG) sweep --corner tt
-	@cat build/signoff/cerastep.sim.sweep/spec/sweep/tt/gains.txt
+	$(SIGNOFF) sim $(CONFIG) sweep --corner tt --samples 0 --out build/gains
+	@echo "step word, code, gain at 1 MHz (dB):"
+	@cat build/gains/spec/sweep/tt/gains.txt
+
+# Datasheet plots at the typical corner, copied into doc/
+plots: build
+	$(SIGNOFF) sim $(CONFIG) sweep --corner tt --samples 0 --out build/plots/sweep
+	$(SIGNOFF) sim $(CONFIG) passband --corner tt --samples 0 --out build/plots/passband
+	$(TCLSH) scripts/plots.tcl build/plots/sweep/spec/sweep/tt/gains.txt \
+		build/plots/passband/spec/passband/tt/passband.txt build/plots
+	cp build/plots/gain_tt.png build/plots/passband_tt.png doc/
 
 # Whole sign-off, every row at every corner
 signoff: build

@@ -17,5 +17,6 @@ let f_high_mhz = f_high / 1e6
 echo "f_low_khz = $&f_low_khz"
 echo "f_high_mhz = $&f_high_mhz"
 echo "peak_gain_db = $&peak"
+wrdata passband.txt gain
 .endc
 .end

@@ -90,3 +90,49 @@ Findings of the first review
      - minor
      - Both ports were added.
      - the whole-circuit netlist, which every bench simulates
+
+Cases of the second review
+--------------------------
+
+Three more cases were worked through the plan by reading alone. Each was then run on the first
+cut of the circuit, and each one held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 11
+     - Mismatch in bias_gm and step_dac moves dV, and so every cell's step, together. Each
+       sample stays monotonic with a small step error against its own mean step, yet its range
+       moves by several percent, and the range rows ran without mismatch.
+     - serious
+     - The dV mismatch of bias_gm and step_dac together is budgeted at a sigma of 2% of dV (1.7% in 30 samples of the step_dac bench at slow_cold), and
+       the DAC's mirrors are long devices for that. A row of the team's own holds the range at both
+       step ends over 30 mismatch samples at slow_cold to the corner bar of 15%.
+     - sweep bench with 30 samples at slow_cold, row range_mismatch
+   * - 12
+     - The load gates took vdd from the cells' own supply wire, while vcn hangs from the DAC's vdd.
+       Cell current grows with the code, so the wire drop shrinks dV more at high codes and bends
+       the gain line. The sweep bench at tt, run on a copy of the top level with 3 Ohm in the cells'
+       vdd wire, 1.5 Ohm in their vss wire and the load gates on the cells' vdd, gave 0.38 dB of
+       gain deviation and an 8.1% range error.
+     - serious
+     - The saturated loads and the replica take their gates from vtop, a separate line from the
+       top of the string that carries no cell current. The top level carries those pessimistic
+       wire resistances as the kit's metal-3 resistors. The same sweep then gave 0.04 dB and 0.73%.
+     - every gain row (sweep, mismatch, passband), which runs with the wire resistances in the
+       top-level netlist
+   * - 13
+     - The step words between 0 and 7 were never compared with their promised gain. Equal string
+       resistors leave the middle words high, because the sub-threshold current is exponential in
+       dV, and swapped taps for words 3 and 4 would pass every row.
+     - moderate
+     - The string steps shrink from word 0 to word 7, sized from the cell's measured dV for each
+       of seven equal steps at tt.
+     - sweep bench, which also runs code 15 at every step word: rows step_word_monotonic (gain
+       rises with every word) and step_word_error (at most 0.5 dB from seven equal steps)

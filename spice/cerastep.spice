@@ -3,8 +3,10 @@
 .subckt cerastep vdd vss inp inn outp outn vref gain3 gain2 gain1 gain0 step2 step1 step0 load rst_n
 
 * supply wiring estimates, metal 3 at about 0.047 Ohm/sq
-Rvdd_cells vdd vdd_cells sky130_fd_pr__res_generic_m3 w=10 l=213
-Rvss_cells vss vss_cells sky130_fd_pr__res_generic_m3 w=10 l=106
+* The cells' share is a pessimistic 3 Ohm and 1.5 Ohm, because their current grows with the code
+* and any drop between the string top and the load gates would bend the gain line.
+Rvdd_cells vdd vdd_cells sky130_fd_pr__res_generic_m3 w=10 l=640
+Rvss_cells vss vss_cells sky130_fd_pr__res_generic_m3 w=10 l=320
 Rvdd_analog vdd vdd_analog sky130_fd_pr__res_generic_m3 w=10 l=106
 Rvss_analog vss vss_analog sky130_fd_pr__res_generic_m3 w=10 l=106
 Rvdd_logic vdd vdd_logic sky130_fd_pr__res_generic_m3 w=4 l=43

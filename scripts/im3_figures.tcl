@@ -2,22 +2,9 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
-# Find the record, by argument or in the run folder
-if {[llength $argv] > 1} {
-    puts stderr "usage: tclsh scripts/im3_figures.tcl ?RECORD_FILE?"
-    exit 2
-}
-if {[llength $argv] == 1} {
-    set path [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set path [file join $env(SIGNOFF_DIR) two_tone.txt]
-} else {
-    puts stderr "im3_figures: no record named and SIGNOFF_DIR is not set"
-    exit 2
-}
-
 # Take the last 2 us of tones at 10 and 11 MHz
 if {[catch {
+    set path [measure::input_path $argv two_tone.txt "tclsh scripts/im3_figures.tcl ?RECORD_FILE?"]
     set figures [measure::im3 [measure::read_rows $path 2] 10e6 11e6 2e-6]
     puts [format "im3_dbc = %.3f" [dict get $figures im3_dbc]]
     puts [format "im3_low_dbc = %.3f" [dict get $figures im3_low_dbc]]

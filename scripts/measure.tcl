@@ -39,6 +39,21 @@ proc measure::read_rows {path columns} {
     return $rows
 }
 
+# Input file of a measurement script, named on its command line or found in the run folder
+proc measure::input_path {arguments default usage} {
+    global env
+    if {[llength $arguments] > 1} {
+        error "usage: $usage"
+    }
+    if {[llength $arguments] == 1} {
+        return [lindex $arguments 0]
+    }
+    if {![info exists env(SIGNOFF_DIR)]} {
+        error "no input named and SIGNOFF_DIR is not set"
+    }
+    return [file join $env(SIGNOFF_DIR) $default]
+}
+
 # Least-squares line through (x, y); returns {slope intercept}
 proc measure::fit_line {xs ys} {
     set n [llength $xs]
@@ -140,24 +155,30 @@ proc measure::gain_table {rows} {
     return $table
 }
 
+# Value at time t by straight lines, walking the index forward from where the last call left it
+proc measure::interpolate {times values indexName t} {
+    upvar 1 $indexName index
+    set last [expr {[llength $times] - 2}]
+    while {$index < $last && [lindex $times [expr {$index + 1}]] < $t} {
+        incr index
+    }
+    set t0 [lindex $times $index]
+    set t1 [lindex $times [expr {$index + 1}]]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values [expr {$index + 1}]]
+    return [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0) : $v0}]
+}
+
 # Magnitude of one frequency in uniformly resampled, Hann-windowed data
 proc measure::tone_amplitude {times values start span frequency points} {
     set step [expr {$span / $points}]
     set index 0
-    set count [llength $times]
     set real 0.0
     set imaginary 0.0
     set pi [expr {acos(-1.0)}]
     for {set k 0} {$k < $points} {incr k} {
         set t [expr {$start + $k * $step}]
-        while {$index < $count - 2 && [lindex $times [expr {$index + 1}]] < $t} {
-            incr index
-        }
-        set t0 [lindex $times $index]
-        set t1 [lindex $times [expr {$index + 1}]]
-        set v0 [lindex $values $index]
-        set v1 [lindex $values [expr {$index + 1}]]
-        set value [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0) : $v0}]
+        set value [interpolate $times $values index $t]
         set window [expr {0.5 - 0.5 * cos(2.0 * $pi * $k / $points)}]
         set phase [expr {2.0 * $pi * $frequency * ($t - $start)}]
         set real [expr {$real + $window * $value * cos($phase)}]
@@ -239,14 +260,7 @@ proc measure::settle {times values switch period tolerance} {
             lappend averages {}
             continue
         }
-        while {[lindex $times [expr {$index + 1}]] < $back} {
-            incr index
-        }
-        set ta [lindex $times $index]
-        set tb [lindex $times [expr {$index + 1}]]
-        set ia [lindex $integral $index]
-        set ib [lindex $integral [expr {$index + 1}]]
-        set earlier [expr {$tb > $ta ? $ia + ($ib - $ia) * ($back - $ta) / ($tb - $ta) : $ia}]
+        set earlier [interpolate $times $integral index $back]
         lappend averages [expr {($area - $earlier) / $period}]
     }
 

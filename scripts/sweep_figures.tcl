@@ -2,21 +2,8 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
-# Find the table, by argument or in the run folder
-if {[llength $argv] > 1} {
-    puts stderr "usage: tclsh scripts/sweep_figures.tcl ?GAINS_FILE?"
-    exit 2
-}
-if {[llength $argv] == 1} {
-    set path [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set path [file join $env(SIGNOFF_DIR) gains.txt]
-} else {
-    puts stderr "sweep_figures: no gain table named and SIGNOFF_DIR is not set"
-    exit 2
-}
-
 if {[catch {
+    set path [measure::input_path $argv gains.txt "tclsh scripts/sweep_figures.tcl ?GAINS_FILE?"]
     set table [measure::gain_table [measure::read_rows $path 3]]
     set worst [dict create range_error_pct 0.0 linearity_db 0.0 step_error_db 0.0]
     set monotonic 1

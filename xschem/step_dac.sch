@@ -233,7 +233,7 @@ C {sky130_fd_pr/res_high_po.sym} 540 860 0 0 {name=RSTEP1 W=2.85 L=2.441 model=r
 C {lab_pin.sym} 540 830 0 0 {name=l57 lab=tap0}
 C {lab_pin.sym} 540 890 0 0 {name=l58 lab=tap1}
 C {lab_pin.sym} 520 860 0 0 {name=l59 lab=vss}
-T {one step} 580 800 0 0 0.2 0.2 {}
+T {steps shrink toward word 7, so each word adds equal dB} 580 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 880 860 0 0 {name=RSTEP2 W=2.85 L=2.257 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 880 830 0 0 {name=l60 lab=tap1}
 C {lab_pin.sym} 880 890 0 0 {name=l61 lab=tap2}

@@ -1,5 +1,7 @@
 # Datasheet plots from typical-corner runs
 
+source [file join [file dirname [info script]] measure.tcl]
+
 if {[llength $argv] != 3} {
     puts stderr "usage: tclsh scripts/plots.tcl GAINS_FILE PASSBAND_FILE OUTPUT_FOLDER"
     exit 2
@@ -13,23 +15,21 @@ foreach path [list $gains $passband] {
 }
 file mkdir $folder
 
-# Split the gain table by step word
-set table [dict create]
-set handle [open $gains]
-while {[gets $handle line] >= 0} {
-    if {[llength $line] == 3} {
-        lassign $line word code gain
-        dict lappend table $word "$code $gain"
-    }
+# Split the gain table by step word, refusing a garbled table
+if {[catch {measure::gain_table [measure::read_rows $gains 3]} table]} {
+    puts stderr "plots: $table"
+    exit 1
 }
-close $handle
 foreach word {0 7} {
     if {![dict exists $table $word]} {
         puts stderr "plots: $gains has no step word $word"
         exit 1
     }
     set handle [open [file join $folder gain_w$word.dat] w]
-    puts $handle [join [lsort -real -index 0 [dict get $table $word]] \n]
+    set codes [dict get $table $word]
+    foreach code [lsort -integer [dict keys $codes]] {
+        puts $handle "$code [dict get $codes $code]"
+    }
     close $handle
 }
 

@@ -9,14 +9,18 @@ SIGNOFF  ?= signoff
 
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-BENCHES  := sweep mismatch passband two_tone noise power gain_step startup loop step_dac
+BENCHES  := sweep range mismatch passband two_tone noise power gain_step startup loop step_dac
 CTRL     := build/ctrl/cerastep_ctrl.spice
 
-.PHONY: all build netlists ctrl test gains plots signoff check pending clean $(BENCHES)
+MAGIC    ?= magic
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON   ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: all build netlists ctrl layout layout-png test gains plots signoff check pending clean crossings mismatch-long $(BENCHES)
 
 all: build
 
-build: netlists ctrl
+build: netlists ctrl layout
 
 # Netlist leaf cells from xschem
 netlists: $(NETLISTS)
@@ -24,6 +28,27 @@ netlists: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch scripts/netlist.tcl
 	@mkdir -p $(@D)
 	$(TCLSH) scripts/netlist.tcl $< $@
+
+# Section netlist for the drawn core's LVS, with the leaves it holds
+build/netlist/pga_group4.spice: spice/pga_group4.spice build/netlist/pga_couple.spice \
+		build/netlist/pga_cell.spice build/netlist/pga_mux.spice
+	cat build/netlist/pga_couple.spice build/netlist/pga_cell.spice build/netlist/pga_mux.spice \
+		spice/pga_group4.spice > $@
+
+# Draw the core (pga_cell, pga_mux, pga_couple and pga_group4) in Magic
+layout: build/layout/pga_group4.mag build/netlist/pga_group4.spice
+
+build/layout/pga_group4.mag: layout/pga_group4.tcl layout/pga_cell.tcl layout/pga_mux.tcl \
+		layout/pga_couple.tcl layout/row.tcl
+	@mkdir -p $(@D)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pga_group4.tcl > build/layout/magic.log 2>&1 \
+		|| { tail -20 build/layout/magic.log; exit 1; }
+	@grep -q "pga_group4: saved" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	@tail -1 build/layout/magic.log
+
+# Picture of the drawn core for the README
+layout-png: layout
+	$(PYTHON) scripts/layout_png.py build/layout/pga_group4.gds pga_group4 doc/pga_group4.png
 
 # Synthesise the control logic to the kit's cells
 ctrl: $(CTRL)
@@ -38,6 +63,7 @@ $(CTRL): build/ctrl/cerastep_ctrl.blif scripts/ctrl_spice.tcl
 # Unit tests of the scripts and the logic netlist
 test: build
 	$(TCLSH) tests/test_measure.tcl
+	$(TCLSH) tests/test_range.tcl
 	$(TCLSH) tests/ctrl_netlist.tcl $(CTRL)
 
 # One bench at one corner, for example: make sweep CORNER=slow_cold
@@ -57,6 +83,13 @@ plots: build
 	$(TCLSH) scripts/plots.tcl build/plots/sweep/spec/sweep/tt/gains.txt \
 		build/plots/passband/spec/passband/tt/passband.txt build/plots
 	cp build/plots/gain_tt.png build/plots/passband_tt.png doc/
+
+# Crossings of the ranges and 200 mismatch samples, outside CI, recorded in doc/crossings.md
+crossings: build
+	$(TCLSH) scripts/crossings.tcl crossings
+
+mismatch-long: build
+	$(TCLSH) scripts/crossings.tcl mismatch-long
 
 # Whole sign-off, every row at every corner
 signoff: build

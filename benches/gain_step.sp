@@ -1,6 +1,7 @@
 Cerastep gain change under a tone
 
 .include $ROOT/benches/dut.spice
+.options klu
 .param code=0 word=7 cm_high=0 vcm_in={0.3+cm_high*(vdd-0.6)} tone_a=0.15m tone_f1=1meg tone_f2=1meg
 .param code_from=0 code_to=15 switch=2u span=62u
 

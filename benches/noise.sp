@@ -5,8 +5,6 @@ Cerastep input-referred noise at maximum gain
 .param code=15 word=7 vcm_in={vdd-0.8} tone_a=0 tone_f1=10meg tone_f2=11meg
 
 .control
-op
-
 * total and per-device noise at 1 MHz
 noise v(outp, outn) vin lin 1 1meg 1meg 1
 setplot noise1

@@ -1,15 +1,48 @@
-# Two-tone figures from a transient record
+# Two-tone figures from transient records
 
 source [file join [file dirname [info script]] measure.tcl]
 
+set usage "tclsh scripts/im3_figures.tcl ?RECORD_FILE? | -split NODE..."
+
+# Check that both tones of a levelled output sit within 1% of 50 mV
+proc check_level {figures} {
+    set level [measure::tone_level [list [dict get $figures tone_low] [dict get $figures tone_high]] 0.05]
+    if {[dict get $level deviation_pct] > 1.0} {
+        error [format "a tone reached %.3f mV, %.2f%% from 50 mV, so no figure is given" \
+            [expr {1e3 * [dict get $level tone]}] [dict get $level deviation_pct]]
+    }
+    return [dict get $level tone]
+}
+
 # Take the last 2 us of tones at 10 and 11 MHz
 if {[catch {
-    set path [measure::input_path $argv two_tone.txt "tclsh scripts/im3_figures.tcl ?RECORD_FILE?"]
-    set figures [measure::im3 [measure::read_rows $path 2] 10e6 11e6 2e-6]
-    puts [format "im3_dbc = %.3f" [dict get $figures im3_dbc]]
-    puts [format "im3_low_dbc = %.3f" [dict get $figures im3_low_dbc]]
-    puts [format "im3_high_dbc = %.3f" [dict get $figures im3_high_dbc]]
-    puts [format "tone_mv = %.3f" [expr {1e3 * min([dict get $figures tone_low], [dict get $figures tone_high])}]]
+    if {[lindex $argv 0] eq "-split"} {
+
+        # Report each probed node of the block chains; every chain output must be levelled
+        if {[llength $argv] < 2} {
+            error "usage: $usage"
+        }
+        foreach node [lrange $argv 1 end] {
+            set path [measure::input_path {} split_$node.txt $usage]
+            set figures [measure::im3 [measure::read_rows $path 2] 10e6 11e6 2e-6]
+            set tone [expr {0.5 * ([dict get $figures tone_low] + [dict get $figures tone_high])}]
+            if {[string match *_out $node]} {
+                check_level $figures
+            }
+            puts [format "%s_tone_mv = %.3f" $node [expr {1e3 * $tone}]]
+            puts [format "%s_im3_dbc = %.3f" $node [dict get $figures im3_dbc]]
+        }
+    } else {
+        set path [measure::input_path $argv two_tone.txt $usage]
+        set figures [measure::im3 [measure::read_rows $path 2] 10e6 11e6 2e-6]
+        puts [format "tone_low_mv = %.3f" [expr {1e3 * [dict get $figures tone_low]}]]
+        puts [format "tone_high_mv = %.3f" [expr {1e3 * [dict get $figures tone_high]}]]
+        set tone [check_level $figures]
+        puts [format "tone_mv = %.3f" [expr {1e3 * $tone}]]
+        puts [format "im3_dbc = %.3f" [dict get $figures im3_dbc]]
+        puts [format "im3_low_dbc = %.3f" [dict get $figures im3_low_dbc]]
+        puts [format "im3_high_dbc = %.3f" [dict get $figures im3_high_dbc]]
+    }
 } message]} {
     puts stderr "im3_figures: $message"
     exit 1

@@ -109,11 +109,17 @@ proc measure::code_figures {word gains} {
         }
     }
 
-    # Hold the range to 15 steps of 2 dB plus word/7 dB
+    set figures [range_figures $word [lindex $gains 0] [lindex $gains 15]]
+    return [dict merge $figures [dict create linearity_db $linearity step_error_db $step_error \
+        monotonic $monotonic mean_step $mean_step]]
+}
+
+# Range from code 0 to code 15 against 15 steps of 2 dB plus word/7 dB
+proc measure::range_figures {word gain0 gain15} {
+    set range [expr {$gain15 - $gain0}]
     set target [expr {15.0 * (2.0 + $word / 7.0)}]
     set range_error [expr {100.0 * abs($range - $target) / $target}]
-    return [dict create range $range target $target range_error_pct $range_error \
-        linearity_db $linearity step_error_db $step_error monotonic $monotonic mean_step $mean_step]
+    return [dict create range $range target $target range_error_pct $range_error]
 }
 
 # Gains at code 15 against seven equal steps between words 0 and 7
@@ -228,6 +234,29 @@ proc measure::im3 {rows f1 f2 span} {
     set im3_high [expr {20.0 * log10(max($above, $tiny) / $upper)}]
     return [dict create im3_dbc [expr {max($im3_low, $im3_high)}] im3_low_dbc $im3_low \
         im3_high_dbc $im3_high tone_low $lower tone_high $upper]
+}
+
+# Tone farthest from the target level and its distance in percent
+proc measure::tone_level {tones target} {
+    if {![llength $tones]} {
+        error "no tone level to check"
+    }
+    if {![string is double -strict $target] || $target <= 0} {
+        error "the target level '$target' is not a positive number"
+    }
+    set worst {}
+    set deviation -1.0
+    foreach tone $tones {
+        if {![string is double -strict $tone] || $tone <= 0} {
+            error "tone level '$tone' is not a positive number"
+        }
+        set distance [expr {100.0 * abs($tone - $target) / $target}]
+        if {$distance > $deviation} {
+            set deviation $distance
+            set worst $tone
+        }
+    }
+    return [dict create tone $worst deviation_pct $deviation]
 }
 
 # Settling of a one-period moving average after a switch; returns the time from the switch

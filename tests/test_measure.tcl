@@ -73,13 +73,13 @@ check "swapped words 3 and 4 are not rising" {[dict get $figures word_monotonic]
 check "swapped words err by one step" {[near [dict get $figures word_error_db] [expr {15.0 / 7.0}] 1e-9]}
 
 # Two tones with known products, on an uneven time grid
-proc two_tone_record {low_product high_product} {
+proc two_tone_record {low_product high_product {low_tone 0.05} {high_tone 0.05}} {
     set rows {}
     set pi [expr {acos(-1.0)}]
     set t 0.0
     set k 0
     while {$t <= 3e-6} {
-        set value [expr {0.05 * sin(2 * $pi * 10e6 * $t) + 0.05 * sin(2 * $pi * 11e6 * $t + 0.3)
+        set value [expr {$low_tone * sin(2 * $pi * 10e6 * $t) + $high_tone * sin(2 * $pi * 11e6 * $t + 0.3)
             + $low_product * sin(2 * $pi * 9e6 * $t + 1.1) + $high_product * sin(2 * $pi * 12e6 * $t + 2.0)
             + 0.01}]
         lappend rows [list $t $value]
@@ -99,6 +99,20 @@ set figures [measure::im3 [two_tone_record $minus50 $minus40] 10e6 11e6 2e-6]
 check "worst side is the upper" {[near [dict get $figures im3_dbc] -40.0 0.1] && [near [dict get $figures im3_low_dbc] -50.0 0.1]}
 set figures [measure::im3 [two_tone_record [expr {2 * $minus40}] $minus50] 10e6 11e6 2e-6]
 check "a doubled product reads 6 dB higher" {[near [dict get $figures im3_dbc] -33.98 0.1]}
+
+# Tone level against the 50 mV target, the farther tone in either order
+set figures [measure::tone_level {0.0495 0.0502} 0.05]
+check "a tone 1% low is the farther one" {[near [dict get $figures tone] 0.0495 1e-12] && [near [dict get $figures deviation_pct] 1.0 1e-9]}
+set figures [measure::tone_level {0.0502 0.0495} 0.05]
+check "the farther tone is found in either order" {[near [dict get $figures tone] 0.0495 1e-12]}
+set figures [measure::tone_level {0.0499 0.0506} 0.05]
+check "a tone 1.2% high is the farther one" {[near [dict get $figures tone] 0.0506 1e-12] && [near [dict get $figures deviation_pct] 1.2 1e-9]}
+set figures [measure::tone_level {0.1 0.05} 0.05]
+check "a doubled tone is 100% off" {[near [dict get $figures deviation_pct] 100.0 1e-9]}
+check "no tone level fails" {[catch {measure::tone_level {} 0.05}]}
+check "a garbled tone level fails" {[catch {measure::tone_level {0.05 abc} 0.05}]}
+check "a negative tone level fails" {[catch {measure::tone_level {0.05 -0.05} 0.05}]}
+check "a zero target fails" {[catch {measure::tone_level {0.05 0.05} 0}]}
 
 # Settling of a decaying step under a tone
 proc settle_record {amplitude tau offset} {
@@ -185,6 +199,63 @@ lassign [run_script $sweep [file join $cases no_such_file.txt]] status output
 check "sweep script refuses a missing table" {$status != 0}
 lassign [run_script [file join $root scripts im3_figures.tcl] [file join $cases no_such_file.txt]] status output
 check "two-tone script refuses a missing record" {$status != 0}
+
+# Run the two-tone script on records at and off the 50 mV level
+proc write_record {rows} {
+    set handle [file tempfile path im3_record.txt]
+    foreach row $rows {
+        puts $handle [join $row " "]
+    }
+    close $handle
+    return $path
+}
+proc printed {output name} {
+    if {![regexp "$name = (\\S+)" $output -> value] || ![string is double -strict $value]} {
+        return -1e300
+    }
+    return $value
+}
+proc run_im3 {path} {
+    global root
+    set errors [file tempfile error_path im3_errors.txt]
+    close $errors
+    set status [catch {exec tclsh [file join $root scripts im3_figures.tcl] $path 2> $error_path} output]
+    set handle [open $error_path]
+    set message [read $handle]
+    close $handle
+    file delete $error_path
+    return [list $status $output $message]
+}
+set record [write_record [two_tone_record $minus40 $minus50]]
+lassign [run_im3 $record] status output message
+file delete $record
+check "two-tone script passes tones at 50 mV" {$status == 0 && [near [printed $output tone_mv] 50.0 0.05]
+    && [near [printed $output im3_dbc] -40.0 0.1]}
+set record [write_record [two_tone_record $minus40 $minus50 0.0494 0.05]]
+lassign [run_im3 $record] status output message
+file delete $record
+check "two-tone script refuses a tone 1.2% low" {$status != 0 && ![regexp {im3_dbc} $output]
+    && [regexp {reached 49\.[34]\d+ mV} $message]}
+set record [write_record [two_tone_record $minus40 $minus50 0.05 0.0506]]
+lassign [run_im3 $record] status output message
+file delete $record
+check "two-tone script refuses a tone 1.2% high" {$status != 0 && ![regexp {im3_dbc} $output]}
+set record [write_record [two_tone_record $minus40 $minus50 0.0496 0.0504]]
+lassign [run_im3 $record] status output message
+file delete $record
+check "two-tone script passes tones 0.8% either side" {$status == 0 && [near [printed $output tone_mv] 49.6 0.05]}
+set record [write_record [two_tone_record $minus40 $minus50 0.025 0.025]]
+lassign [run_im3 $record] status output message
+file delete $record
+check "two-tone script refuses tones at half the level" {$status != 0 && ![regexp {im3_dbc} $output]}
+set record [write_record [lrange [two_tone_record $minus40 $minus50] 0 999]]
+lassign [run_im3 $record] status output message
+file delete $record
+check "two-tone script refuses a record shorter than the window" {$status != 0 && ![regexp {im3_dbc} $output]}
+set record [write_record [lreplace [two_tone_record $minus40 $minus50] 500 500 {2.1e-7 abc}]]
+lassign [run_im3 $record] status output message
+file delete $record
+check "two-tone script refuses a garbled record" {$status != 0 && ![regexp {im3_dbc} $output]}
 
 set settle [file join $root scripts settle_figures.tcl]
 set status [catch {exec tclsh $settle 2e-6 1e-6 0.005 [file join $cases no_such_file.txt] 2>@1} output]

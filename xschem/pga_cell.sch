@@ -59,11 +59,3 @@ C {lab_pin.sym} 430 400 0 0 {name=l30 lab=vbn}
 C {lab_pin.sym} 470 430 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 470 400 0 0 {name=l32 lab=vss}
 T {tail at 160 uA, 16 units of vbn, Vds 0.18 V at slow_cold} 490 350 0 0 0.2 0.2 {}
-C {capa.sym} 1200 -100 0 0 {name=C1 m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1200 -130 0 0 {name=l33 lab=outp}
-C {lab_pin.sym} 1200 -70 0 0 {name=l34 lab=vss}
-T {wire estimate} 1220 -110 0 0 0.2 0.2 {}
-C {capa.sym} 1300 -100 0 0 {name=C2 m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1300 -130 0 0 {name=l35 lab=outn}
-C {lab_pin.sym} 1300 -70 0 0 {name=l36 lab=vss}
-T {wire estimate} 1320 -110 0 0 0.2 0.2 {}

@@ -50,3 +50,19 @@ C {sky130_fd_pr/res_high_po.sym} 550 300 0 0 {name=RN4 W=0.35 L=55 model=res_hig
 C {lab_pin.sym} 550 270 0 0 {name=l26 lab=rn3}
 C {lab_pin.sym} 550 330 0 0 {name=l27 lab=vb}
 C {lab_pin.sym} 530 300 0 0 {name=l28 lab=vss}
+C {capa.sym} 800 0 0 0 {name=C1 m=1 value=20f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 800 -30 0 0 {name=l29 lab=yp}
+C {lab_pin.sym} 800 30 0 0 {name=l30 lab=vss}
+C {capa.sym} 900 0 0 0 {name=C2 m=1 value=16f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 900 -30 0 0 {name=l31 lab=yn}
+C {lab_pin.sym} 900 30 0 0 {name=l32 lab=vss}
+C {capa.sym} 1000 0 0 0 {name=C3 m=1 value=8f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1000 -30 0 0 {name=l33 lab=yp}
+C {lab_pin.sym} 1000 30 0 0 {name=l34 lab=yn}
+C {capa.sym} 1100 0 0 0 {name=C4 m=1 value=1.2p footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1100 -30 0 0 {name=l35 lab=yp}
+C {lab_pin.sym} 1100 30 0 0 {name=l36 lab=ap}
+C {capa.sym} 1200 0 0 0 {name=C5 m=1 value=1.2p footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1200 -30 0 0 {name=l37 lab=yn}
+C {lab_pin.sym} 1200 30 0 0 {name=l38 lab=an}
+T {wire estimates from the extracted four-cell coupling: the output buses' load, which must stay the same in every section for equal loss per cell, and the capacitor fringe, which grows with the unit count} 800 -90 0 0 0.2 0.2 {}

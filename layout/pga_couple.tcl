@@ -1,0 +1,326 @@
+# Section coupling pga_couple
+
+if {![info exists layout_dir]} { set layout_dir build/layout }
+file mkdir $layout_dir
+
+namespace eval pga_couple {
+    variable dir [file dirname [info script]]
+
+    # Device sizes
+    variable cap_w 27.0         ;# four units a side, 5.8 pF, RC of 4 us or more with the string
+    variable cap_l 27.0
+    variable cap_order {p p n n n n p p}   ;# common centroid, two boundaries between the sides
+    variable res_w 0.35         ;# narrowest res_high_po, least area for the resistance
+    variable res_l 220.0        ;# four straight segments a string, 884 kOhm at tt
+
+    # Routing
+    variable bus_width 2.0
+    variable drop_width 1.0
+    variable cap_gap 1.2
+}
+
+# Take heights from the gain cell's row interface
+source [file join $pga_couple::dir row.tcl]
+namespace eval pga_couple {
+    variable row_height $::row(height)
+    variable vss_y [list [expr {$::row_y(vss) - $::row_w(vss) / 2}] [expr {$::row_y(vss) + $::row_w(vss) / 2}]]
+    variable vss_layers {metal2}
+    variable sig_p_y $::row_y(inp)
+    variable sig_n_y $::row_y(inn)
+    variable sig_width $::row_w(inp)
+}
+
+namespace eval leaf {
+    variable placed
+
+    # Snap microns to the 5 nm grid
+    proc grid {x} { return [format %.3f [expr {round($x * 200.0) / 200.0}]] }
+
+    proc paint_um {layer x1 y1 x2 y2} {
+        box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+        paint $layer
+    }
+
+    # Draw a via stack centred at x y, from one metal up to another
+    proc stack {x y from to} {
+        set metals {metal1 metal2 metal3 metal4}
+        set vias {via1 via2 via3}
+        set lo [lsearch $metals $from]
+        set hi [lsearch $metals $to]
+        for {set i $lo} {$i <= $hi} {incr i} {
+            paint_um [lindex $metals $i] [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        }
+        for {set i $lo} {$i < $hi} {incr i} {
+            paint_um [lindex $vias $i] [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+        }
+    }
+
+    proc port_um {name index layer x1 y1 x2 y2} {
+        box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+        label $name c $layer
+        port make $index
+    }
+
+    # Generate a kit device once and save it beside the layout
+    proc device {gencell args} {
+        variable ::layout_dir
+        set library [namespace qualifiers $gencell]
+        set base [namespace tail $gencell]
+        set parameters [magic::gencell_defaults $base $library [dict create {*}$args]]
+        set name ${base}_[magic::get_gencell_hash $parameters]
+        if {[cellname list exists $name] eq "0"} {
+            set name [magic::gencell_makecell $gencell {*}$args]
+        }
+        set here [cellname list self]
+        cellname filepath $name $layout_dir
+        load $name
+        save
+        load $here
+        return $name
+    }
+
+    # Rectangles of one layer in a saved cell, in microns
+    proc rects {name layer} {
+        variable ::layout_dir
+        set file [open [file join $layout_dir $name.mag]]
+        set scale 0.01
+        set current ""
+        set found {}
+        foreach line [split [read $file] \n] {
+            if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} { set scale [expr {0.01 * $a / $b}] }
+            if {[regexp {^<< (\S+) >>} $line -> current]} { continue }
+            if {$current eq $layer && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+                lappend found [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+            }
+        }
+        close $file
+        return $found
+    }
+
+    proc bounds {rectangles} {
+        set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+        foreach r $rectangles {
+            lassign $r a b c d
+            set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+            set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+        }
+        return [list $x1 $y1 $x2 $y2]
+    }
+
+    # Place a cell with its fixed box's lower left at x y (90 turns it clockwise)
+    proc place {name instance x y {orient 0}} {
+        variable placed
+        box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+        getcell $name $orient
+        identify $instance
+        lassign [bounds [list [fixed_box $name]]] a b c d
+        set placed($instance) [list $orient $a $b $c $d $x $y]
+    }
+
+    proc fixed_box {name} {
+        set scale 0.01
+        set file [open [file join $::layout_dir $name.mag]]
+        set text [read $file]
+        close $file
+        regexp {magscale (\d+) (\d+)} $text -> a b
+        if {[info exists a]} { set scale [expr {0.01 * $a / $b}] }
+        regexp {FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $text -> x1 y1 x2 y2
+        return [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+    }
+
+    # Map a point of an instance's cell into the parent
+    proc at {instance px py} {
+        variable placed
+        lassign $placed($instance) orient a b c d x y
+        switch $orient {
+            0   { set map {1 0 0 1} }
+            90  { set map {0 1 -1 0} }
+            180 { set map {-1 0 0 -1} }
+            270 { set map {0 -1 1 0} }
+            v   { set map {1 0 0 -1} }
+            h   { set map {-1 0 0 1} }
+        }
+        lassign $map m11 m12 m21 m22
+        set xs {}; set ys {}
+        foreach {cx cy} [list $a $b $a $d $c $b $c $d] {
+            lappend xs [expr {$m11 * $cx + $m12 * $cy}]
+            lappend ys [expr {$m21 * $cx + $m22 * $cy}]
+        }
+        set dx [expr {$x - [tcl::mathfunc::min {*}$xs]}]
+        set dy [expr {$y - [tcl::mathfunc::min {*}$ys]}]
+        return [list [expr {$m11 * $px + $m12 * $py + $dx}] [expr {$m21 * $px + $m22 * $py + $dy}]]
+    }
+
+    proc at_rect {instance r} {
+        lassign $r a b c d
+        lassign [at $instance $a $b] x1 y1
+        lassign [at $instance $c $d] x2 y2
+        return [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+    }
+}
+
+namespace eval pga_couple { namespace path ::leaf }
+
+proc pga_couple::draw {} {
+    foreach name [info vars [namespace current]::*] { variable [namespace tail $name] }
+    variable ::layout_dir
+    puts "pga_couple: generating devices"
+
+    if {[cellname list exists pga_couple] ne "0"} { cellname delete pga_couple }
+    cellname create pga_couple
+    load pga_couple
+
+    set cap [device sky130::sky130_fd_pr__cap_mim_m3_1 w $cap_w l $cap_l]
+    set res [device sky130::sky130_fd_pr__res_high_po_0p35 w $res_w l $res_l nx 8 viagl 100 viagr 100]
+
+    # Measure one MIM unit
+    set plate [bounds [rects $cap metal3]]
+    set top [bounds [rects $cap mimcapcontact]]
+    set cap_box [fixed_box $cap]
+    lassign $plate px1 py1 px2 py2
+    set plate_w [expr {$px2 - $px1}]
+    set plate_h [expr {$py2 - $py1}]
+    set pitch [expr {$plate_w + $cap_gap}]
+
+    # Set the columns
+    set x_ap 0.4
+    set x_an [expr {$x_ap + $drop_width + 0.8}]
+    set x_left [expr {$x_an + $drop_width + 1.5}]
+    set x_right [expr {$x_left + 8 * $plate_w + 7 * $cap_gap}]
+    set x_yn [expr {$x_right + 1.5}]
+    set x_yp [expr {$x_yn + $drop_width + 2.0}]
+    set width [grid [expr {$x_yp + $drop_width + 0.4}]]
+
+    # Place both strings in one block above the row band, side by side and in the same orientation
+    puts "pga_couple: placing resistors"
+    set res_y [expr {$row_height + 1.5}]
+    place $res rstrings $x_left $res_y 90
+    set ends {}
+    foreach r [rects $res viali] {
+        lassign [at_rect rstrings $r] x1 y1 x2 y2
+        if {$x2 - $x1 > 1.0 && $x2 - $x1 < 5.0} { lappend ends [list $x1 $y1 $x2 $y2] }
+    }
+    set ends [lsort -real -index 1 $ends]
+    set left_ends {}
+    set right_ends {}
+    foreach e $ends {
+        if {[lindex $e 0] < $x_left + 10} { lappend left_ends $e } else { lappend right_ends $e }
+    }
+    set guard [bounds [lmap r [rects $res metal1] {at_rect rstrings $r}]]
+    lassign $guard gx1 gy1 gx2 gy2
+
+    # Wire each string in series, with links alternating between the ends
+    foreach first {0 4} {
+        foreach {k side} {0 left 1 right 2 left} {
+            set i [expr {$first + $k}]
+            set pair [list [lindex [set ${side}_ends] $i] [lindex [set ${side}_ends] [expr {$i + 1}]]]
+            lassign [bounds $pair] x1 y1 x2 y2
+            paint_um metal1 [expr {$x1 - 0.03}] $y1 [expr {$x2 + 0.03}] $y2
+        }
+    }
+
+    # Join the last segments of both strings at vb
+    set x_vb [expr {$gx2 + 0.8}]
+    foreach i {3 7} {
+        lassign [lindex $right_ends $i] x1 y1 x2 y2
+        set ym [expr {($y1 + $y2) / 2}]
+        paint_um metal1 [expr {$x2 - 0.3}] [expr {$ym - 0.15}] [expr {$x_vb + 0.3}] [expr {$ym + 0.15}]
+        stack $x_vb $ym metal1 metal2
+    }
+    lassign [lindex $right_ends 3] - y3a - y3b
+    lassign [lindex $right_ends 7] - y7a - y7b
+    set vb_lo [expr {($y3a + $y3b) / 2}]
+    set vb_hi [expr {($y7a + $y7b) / 2}]
+    paint_um metal2 [expr {$x_vb - 0.3}] [expr {$vb_lo - 0.3}] [expr {$x_vb + 0.3}] [expr {$vb_hi + 0.3}]
+    paint_um metal2 [expr {$x_vb - 0.3}] [expr {$vb_hi - 0.3}] $width [expr {$vb_hi + 0.3}]
+    port_um vb 6 metal2 [expr {$width - 0.6}] [expr {$vb_hi - 0.3}] $width [expr {$vb_hi + 0.3}]
+
+    # Tie the guard ring to vss
+    foreach xg [list [expr {$gx1 + 1.0}] [expr {($gx1 + $gx2) / 2}] [expr {$gx2 - 1.0}]] {
+        paint_um metal1 [expr {$xg - 0.5}] [lindex $vss_y 0] [expr {$xg + 0.5}] [expr {$gy1 + 0.2}]
+        stack $xg [expr {([lindex $vss_y 0] + [lindex $vss_y 1]) / 2}] metal1 metal2
+    }
+
+    # Place the MIM row above the resistors
+    puts "pga_couple: placing capacitors"
+    set chan_y [expr {$gy2 + 1.5}]
+    # Run each output bus over its input bus, so that its capacitance adds to the coupling capacitor and not to the cell input
+    set an_bus [list $chan_y [expr {$chan_y + $bus_width}]]
+    set yn_bus [list [expr {$chan_y + 0.5}] [expr {$chan_y + $bus_width - 0.5}]]
+    set row_y [expr {[lindex $an_bus 1] + 1.6}]
+    set row_top [expr {$row_y + $plate_h}]
+    set ap_bus [list [expr {$row_top + 1.6}] [expr {$row_top + 1.6 + $bus_width}]]
+    set yp_bus [list [expr {[lindex $ap_bus 0] + 0.5}] [expr {[lindex $ap_bus 1] - 0.5}]]
+
+    # Take top plates to the outputs and bottom plates to the driven inputs
+    set i 0
+    foreach side $cap_order {
+        set x [expr {$x_left + $i * $pitch + ([lindex $cap_box 0] - $px1)}]
+        set y [expr {$row_y + ([lindex $cap_box 1] - $py1)}]
+        place $cap c$i $x $y
+        lassign [at_rect c$i $top] tx1 ty1 tx2 ty2
+        lassign [at_rect c$i $plate] bx1 by1 bx2 by2
+        set xm [expr {($tx1 + $tx2) / 2}]
+        if {$side eq "p"} {
+            paint_um metal4 [expr {$xm - 2.0}] $ty2 [expr {$xm + 2.0}] [lindex $yp_bus 1]
+            paint_um metal3 [expr {$xm - 2.0}] $by2 [expr {$xm + 2.0}] [lindex $ap_bus 1]
+        } else {
+            paint_um metal4 [expr {$xm - 2.0}] [lindex $yn_bus 0] [expr {$xm + 2.0}] $ty1
+            paint_um metal3 [expr {$xm - 2.0}] [lindex $an_bus 0] [expr {$xm + 2.0}] $by1
+        }
+        incr i
+    }
+
+    # Draw the buses and the drops to the row band
+    paint_um metal3 $x_ap [lindex $ap_bus 0] $x_right [lindex $ap_bus 1]
+    paint_um metal3 $x_an [lindex $an_bus 0] $x_right [lindex $an_bus 1]
+    paint_um metal4 $x_left [lindex $yn_bus 0] [expr {$x_yn + $drop_width}] [lindex $yn_bus 1]
+    paint_um metal4 $x_left [lindex $yp_bus 0] [expr {$x_yp + $drop_width}] [lindex $yp_bus 1]
+
+    # Take the ap drop down to the bottom of the row band, so that a bypass line can leave it below the an drop
+    paint_um metal3 $x_ap [expr {[lindex $vss_y 1] + 1.0}] [expr {$x_ap + $drop_width}] [lindex $ap_bus 1]
+    paint_um metal3 $x_an [expr {$sig_n_y - 0.3}] [expr {$x_an + $drop_width}] [lindex $an_bus 1]
+    paint_um metal4 $x_yn [expr {$sig_n_y - 0.3}] [expr {$x_yn + $drop_width}] [lindex $yn_bus 1]
+    paint_um metal4 $x_yp [expr {$sig_p_y - 0.3}] [expr {$x_yp + $drop_width}] [lindex $yp_bus 1]
+
+    # Bring the signal ports to metal 2 at the cell's signal heights
+    set half [expr {$sig_width / 2}]
+    foreach {name index x y} [list ap 2 $x_ap $sig_p_y an 3 $x_an $sig_n_y] {
+        set xc [expr {$x + $drop_width / 2}]
+        stack $xc $y metal2 metal3
+        paint_um metal2 0 [expr {$y - $half}] [expr {$xc + 0.3}] [expr {$y + $half}]
+        port_um $name $index metal2 0 [expr {$y - $half}] 0.3 [expr {$y + $half}]
+    }
+    foreach {name index x y} [list yp 4 $x_yp $sig_p_y yn 5 $x_yn $sig_n_y] {
+        set xc [expr {$x + $drop_width / 2}]
+        stack $xc $y metal2 metal4
+        paint_um metal2 [expr {$xc - 0.3}] [expr {$y - $half}] $width [expr {$y + $half}]
+        port_um $name $index metal2 [expr {$width - 0.3}] [expr {$y - $half}] $width [expr {$y + $half}]
+    }
+
+    # Connect the first segments to the outputs
+    foreach {i x} [list 0 $x_yp 4 $x_yn] {
+        lassign [lindex $right_ends $i] x1 y1 x2 y2
+        set ym [expr {($y1 + $y2) / 2}]
+        set xc [expr {$x + $drop_width / 2}]
+        paint_um metal1 [expr {$x2 - 0.3}] [expr {$ym - 0.15}] [expr {$xc + 0.3}] [expr {$ym + 0.15}]
+        stack $xc $ym metal1 metal4
+    }
+
+    # Draw the ground strap
+    foreach layer $vss_layers {
+        paint_um $layer 0 [lindex $vss_y 0] $width [lindex $vss_y 1]
+    }
+    port_um vss 1 [lindex $vss_layers 0] 0 [lindex $vss_y 0] 0.3 [lindex $vss_y 1]
+
+    # Fix the abutment box
+    box values 0um 0um [grid $width]um [grid [lindex $ap_bus 1]]um
+    property FIXED_BBOX [box values]
+
+    select clear
+    cellname filepath pga_couple $layout_dir
+    save
+    puts "pga_couple: saved [file join $layout_dir pga_couple.mag], [grid $width] x [grid [lindex $ap_bus 1]] um"
+}
+
+pga_couple::draw

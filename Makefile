@@ -91,8 +91,9 @@ crossings: build
 mismatch-long: build
 	$(TCLSH) scripts/crossings.tcl mismatch-long
 
-# Whole sign-off, every row at every corner
+# Whole sign-off: the drawn core, then every row at every corner
 signoff: build
+	$(SIGNOFF) run signoff/pga_group4.toml
 	$(SIGNOFF) run $(CONFIG)
 
 pending:

@@ -1,18 +1,10 @@
 Cerastep IM3 of the last blocks, each with its real neighbours
 
-* Four chains share one bias and DAC, and each ends in out_couple, out_buffer and the filter
-* load. Each chain is levelled to 50 mV per tone at its own output, so every block runs at the
-* level that it sees in the full circuit at code 15. The tones enter clean, so the products at
-* a node come from the blocks ahead of it in that chain alone.
-*
-*   last3  : S2 and S1 sections, driven through the output resistance of S4
-*   last1  : S1 section alone, driven through the output resistance of S2
-*   mux    : S1 mux alone, its a input driven through the output resistance of one cell
-*   buffer : out_couple and out_buffer, driven through the output resistance of the S1 mux
-
 .include $ROOT/spice/pga_group2.spice
 .include $ROOT/spice/pga_group1.spice
-.param source_r=1.5k cell_r=750
+* Set the source resistance per side from one cell's output, 0.8 to 1 kOhm at 10 MHz, or from a
+* cell and its mux, 1.1 to 1.8 kOhm, between tt and slow_cold.
+.param source_r=1.5k cell_r=900
 
 * supply, reference, bias and DAC at step word 7
 vsupply vdd 0 {vdd}
@@ -44,7 +36,10 @@ ren_n en_n 0 1k
 * Centre the drives on a copy of vcm, so that no tone current flows into the bias
 ecommon common 0 vcm 0 1
 
-* drive the S2 and S1 sections
+* Each chain is levelled to 50 mV per tone at its own output, so every block runs at its level
+* at code 15. The tones enter clean, so the products at a node come from the blocks ahead of it.
+
+* drive the S2 and S1 sections through the output resistance of S4
 vlow_last3 last3_drive last3_mid dc 0 ac 1 sin(0 0 10meg)
 vhigh_last3 last3_mid 0 dc 0 sin(0 0 11meg)
 ep_last3 last3_sp common last3_drive 0 0.5
@@ -60,7 +55,7 @@ rl_last3_p last3_outp 0 10k
 cl_last3_n last3_outn 0 2p
 rl_last3_n last3_outn 0 10k
 
-* drive the S1 section alone
+* drive the S1 section alone through the output resistance of S2
 vlow_last1 last1_drive last1_mid dc 0 ac 1 sin(0 0 10meg)
 vhigh_last1 last1_mid 0 dc 0 sin(0 0 11meg)
 ep_last1 last1_sp common last1_drive 0 0.5
@@ -93,7 +88,7 @@ rl_mux_p mux_outp 0 10k
 cl_mux_n mux_outn 0 2p
 rl_mux_n mux_outn 0 10k
 
-* drive out_couple and the buffer alone
+* drive out_couple and the buffer alone through the output resistance of the S1 mux
 vlow_buffer buffer_drive buffer_mid dc 0 ac 1 sin(0 0 10meg)
 vhigh_buffer buffer_mid 0 dc 0 sin(0 0 11meg)
 ep_buffer buffer_sp common buffer_drive 0 0.5

@@ -136,3 +136,53 @@ cut of the circuit, and each one held for the plan.
        of seven equal steps at tt.
      - sweep bench, which also runs code 15 at every step word: rows step_word_monotonic (gain
        rises with every word) and step_word_error (at most 0.5 dB from seven equal steps)
+
+Findings of the review of the first cut
+---------------------------------------
+
+The first cut was run on a clean clone and its benches and run times were read. Each finding
+below was fixed at its cause, with no limit eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 14
+     - IM3_PLACEHOLDER
+     - serious
+     - IM3_FIX_PLACEHOLDER
+     - two_tone at every corner (row im3), which prints the tone it reached (tone_mv)
+   * - 15
+     - CI took 26 min 53 s on 8 cores. The sweep's 34 runs took 7,500 s and range_mismatch, 30
+       full sweeps, 6,600 s. Every whole-circuit operating point went through dynamic gmin
+       stepping, and every code change re-read the kit's models.
+     - serious
+     - Two causes were found. Most of the time went to ``reset``, which every ``alterparam``
+       needs and which re-reads every model (1.8 s of each 2.2 s step at tt). The benches now
+       change the words by altering their sources, run no separate operating point ahead of
+       ``ac`` or ``noise``, and use the KLU solver (not in ``noise``, which it breaks). On the
+       extracted chain the tt sweep gave the same figures to the printed digit in 105 s with KLU
+       and 285 s without. range_mismatch has a bench of its own
+       (range) with codes 0 and 15 at step words 0 and 7 only. Gmin stepping was traced by
+       dropping node sets one by one from a converged solution: two nodes alone decide it, the
+       pMOS cascode gate of the constant-gm core and the pass gate of the DAC's
+       voltage-to-current loop. Both are nodes of a loop that also has a zero-current state, so
+       Newton iterations from 0 V do not converge there. The disabled cells' outputs, which only
+       leakage defines, were tested too: the gain chain alone with ideal bias converges at code
+       0 with no gmin stepping. A node set of these two nodes took the steps away at tt only,
+       since their levels move by 0.3 V over the corners, so the benches keep gmin stepping and
+       the circuit is unchanged.
+     - .ci/run on a clean clone, whose time is recorded with each landing
+   * - 16
+     - A gain change from 0 to 15 kicks vcn by about 110 mV for 2 us and vbn by about 10 %, and the
+       output's level then moves through the cascaded couplings until it settles.
+     - moderate
+     - No row of the specification covers it. The gain_step bench records both transients, and
+       the datasheet will state them with the settling time.
+     - gain_step at every corner, 10 mismatch samples at slow_cold (rows gain_step_settle and
+       gain_step_settle_corners)

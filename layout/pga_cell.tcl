@@ -11,14 +11,14 @@ set sub_pattern  {A B B A A B B A}
 set sat_pattern  {{A B B A} {B A A B}}
 
 # Device sizes as in xschem/pga_cell.sch: model, total W, L, fingers
-set size(M1) {nfet_01v8_lvt 96   0.5  8}  ;# input pair, inp
-set size(M2) {nfet_01v8_lvt 96   0.5  8}  ;# input pair, inn
-set size(M3) {nfet_01v8     64   1    16} ;# tail source on vbn
-set size(M4) {nfet_01v8_lvt 56   1.25 8}  ;# sub-threshold load on outn
-set size(M5) {nfet_01v8_lvt 56   1.25 8}  ;# sub-threshold load on outp
-set size(M6) {nfet_01v8_lvt 30.4 3.3  8}  ;# saturated load on outn
-set size(M7) {nfet_01v8_lvt 30.4 3.3  8}  ;# saturated load on outp
-set size(M8) {nfet_01v8     40   0.15 4}  ;# tail switch on en
+set size(M1) {nfet_01v8_lvt 96    0.5  8} ;# input pair, inp
+set size(M2) {nfet_01v8_lvt 96    0.5  8} ;# input pair, inn
+set size(M3) {nfet_01v8     72    1    16} ;# tail source on vbn
+set size(M4) {nfet_01v8_lvt 56.56 1.25 8} ;# sub-threshold load on outn
+set size(M5) {nfet_01v8_lvt 56.56 1.25 8} ;# sub-threshold load on outp
+set size(M6) {nfet_01v8_lvt 30.4  3.3  8} ;# saturated load on outn
+set size(M7) {nfet_01v8_lvt 30.4  3.3  8} ;# saturated load on outp
+set size(M8) {nfet_01v8     40    0.15 4} ;# tail switch on en
 
 array set gate_net {A inp B inn}
 array set out_net  {A outn B outp}
@@ -60,7 +60,7 @@ proc vwire {x y1 y2 {width 0.23}} {
 proc sizes {device} {
     variable size
     lassign $size($device) model width length fingers
-    return [list $model [expr {$width / $fingers}] $length $fingers]
+    return [list $model [expr {double($width) / $fingers}] $length $fingers]
 }
 
 # Generate a device at the origin, then move it so that its lower left corner is at x y
@@ -169,7 +169,7 @@ proc draw {} {
     rect via1 $ring [expr {$row_y(vss) - 0.13}] [expr {$width - $ring}] [expr {$row_y(vss) + 0.13}]
 
     # Straps from edge to edge
-    foreach net {vss vbn en vcn vtop vdd} {
+    foreach net {vss vbn vcn vtop vdd} {
         hwire $row_y($net) 0 $width $row_w($net)
     }
 
@@ -251,10 +251,33 @@ proc draw {} {
         lappend switches $direction $group
     }
     lassign [diffusion [lindex $switches 1 0] top] switch_bottom switch_top
+
+    # Enable strap and input shields
+    # en swings the full supply at a gain change. It leaves its edge track beside inn at
+    # once and crosses the cell on the tail switch gate bars, below the pair, where each
+    # M1 finger sees the same as an M2 finger. Vss shields hold the tracks above inn and
+    # below inp, so both input tracks have the same neighbours.
+    set en_y [expr {[dict get [lindex $switches 1 0] y2] - 0.14}]
+    set en_left 0.45
+    set en_right [expr {$width - 0.25}]
+    hwire $row_y(en) 0 [expr {$en_left + 0.16}] $row_w(en)
+    hwire $row_y(en) [expr {$en_right - 0.16}] $width $row_w(en)
+    foreach x [list $en_left $en_right] {
+        vwire $x [expr {$en_y - 0.16}] [expr {$row_y(en) + 0.16}] 0.3
+        via $x $en_y
+        via $x $row_y(en)
+    }
+    hwire $en_y [expr {$en_left - 0.16}] [expr {$en_right + 0.16}]
+    set shield_y [list [expr {$row_y(inp) - 0.8}] $row_y(en)]
+    foreach y $shield_y {
+        hwire $y [expr {$en_left + 0.45}] [expr {$en_right - 0.45}] $row_w(en)
+    }
+
+    # Keep the output tracks low, so that the en strap sees outp and outn alike
     set tail_y [snap [expr {$switch_bottom + 0.08 * ($switch_top - $switch_bottom)}]]
     set out_y [dict create \
-        outn [snap [expr {$pair_bottom + 0.6 * ($pair_top - $pair_bottom)}]] \
-        outp [snap [expr {$pair_bottom + 0.7 * ($pair_top - $pair_bottom)}]]]
+        outn [snap [expr {$pair_bottom + 0.5 * ($pair_top - $pair_bottom)}]] \
+        outp [snap [expr {$pair_bottom + 0.4 * ($pair_top - $pair_bottom)}]]]
 
     # Wire the pair units by letter
     set last [dict create A 0 B 0]
@@ -268,6 +291,8 @@ proc draw {} {
             } else {
                 rect m1 [expr {$s0 - 0.115}] $pair_bottom [lindex $right_tap 1] $y2
             }
+            vwire $s1 [expr {$y2 - 0.1}] [expr {[lindex $shield_y end] + 0.16}] 0.32
+            foreach y $shield_y {via $s1 $y}
             continue
         }
         gate_bar $dev top $s0 $s2
@@ -305,8 +330,7 @@ proc draw {} {
         set dev [lindex $group 0]
         gate_bar $dev top [lindex $xs 0] [lindex $xs end]
         set xm [snap [expr {([lindex $xs 0] + [lindex $xs end]) / 2}]]
-        vwire $xm [expr {[dict get $dev y2] - 0.28}] [expr {$row_y(en) + 0.2}] 0.32
-        via $xm $row_y(en)
+        via $xm $en_y
     }
     set switch_x [lsort -real $switch_x]
     hwire $tail_y [expr {[lindex $switch_x 0] - 0.2}] [expr {[lindex $switch_x end] + 0.2}] 0.5

@@ -17,6 +17,8 @@ namespace eval pga_couple {
     variable bus_width 2.0
     variable drop_width 1.0
     variable cap_gap 1.2
+    variable yn_trim 20.5       ;# yn drop extension below its pin, for the vss capacitance of the longer yp drop
+    variable yn_trim_width 7.0
 }
 
 # Take heights from the gain cell's row interface
@@ -281,6 +283,11 @@ proc pga_couple::draw {} {
     paint_um metal3 $x_ap [expr {[lindex $vss_y 1] + 1.0}] [expr {$x_ap + $drop_width}] [lindex $ap_bus 1]
     paint_um metal3 $x_an [expr {$sig_n_y - 0.3}] [expr {$x_an + $drop_width}] [lindex $an_bus 1]
     paint_um metal4 $x_yn [expr {$sig_n_y - 0.3}] [expr {$x_yn + $drop_width}] [lindex $yn_bus 1]
+
+    # Widen and extend the yn drop below its pin, because the yp drop is longer and
+    # unequal capacitance to vss turns an input common-mode step into a differential one
+    paint_um metal4 [expr {$x_yn + $drop_width - $yn_trim_width}] [expr {$sig_n_y - 0.3 - $yn_trim}] \
+        [expr {$x_yn + $drop_width}] [expr {$sig_n_y - 0.3}]
     paint_um metal4 $x_yp [expr {$sig_p_y - 0.3}] [expr {$x_yp + $drop_width}] [lindex $yp_bus 1]
 
     # Bring the signal ports to metal 2 at the cell's signal heights

@@ -88,7 +88,8 @@ proc draw {} {
     set drop_x $couple_drop_x(n)
     rect metal3 [expr {$drop_x - 0.5}] [expr {$bypass_y(n) - $half}] [expr {$drop_x + 0.5}] 21.7
 
-    # Label the section's ports in the schematic's order
+    # Label the section's ports in the schematic's order. The cells carry en on their own
+    # track only at the edges (a vss shield runs between), so en goes on the first cell's stub.
     set strap_x [expr {$couple_width + 2.0}]
     set index 0
     foreach {name x y} [list \
@@ -102,8 +103,8 @@ proc draw {} {
             vcn $strap_x $::row_y(vcn) \
             vbn $strap_x $::row_y(vbn) \
             vcm [expr {$couple_width - 0.3}] 49.55 \
-            en $strap_x $::row_y(en) \
-            en_n [expr {$width - 0.4}] 19.9] {
+            en [expr {$couple_width + 0.2}] $::row_y(en) \
+            en_n [expr {$width - 0.4}] [expr {$::row_y(en) + $::pga_mux::sel_n_offset}]] {
         label_port $name [incr index] $x $y
     }
 

@@ -18,7 +18,7 @@ namespace eval pga_mux {
     variable spine_space 0.5    ;# spine to the nearest guard ring
     variable axis_gap 0.6       ;# half the space between the mirrored halves
     variable jog_x 0.8
-    variable sel_n_offset -2.4  ;# sel_n runs one track under the cell's signal tracks
+    variable sel_n_offset -4.0  ;# sel_n runs three tracks under the signal tracks, clear of yp
 }
 
 # Take heights from the gain cell's row interface

@@ -9,8 +9,9 @@ set row(height) 41.5
 # vss ptap, or no diffusion, within 0.4 um of the shared edge.
 set row(ring) 0.5
 
-# Strap centre heights and widths (um), metal 2 from edge to edge
-array set row_y {vss 0.5 vbn 6.0 en 22.3 vcn 23.1 vtop 36.0 vdd 39.5}
+# Strap centre heights and widths (um), metal 2 from edge to edge.
+# In pga_cell, en keeps its height only at the edges and carries a vss shield between.
+array set row_y {vss 0.5 vbn 6.4 en 22.3 vcn 23.1 vtop 36.0 vdd 39.5}
 array set row_w {vss 1.0 vbn 0.5 en 0.4 vcn 0.4 vtop 0.8 vdd 1.0}
 
 # Signal pins on metal 2, inputs at the left edge and outputs at the right edge.

@@ -257,6 +257,40 @@ lassign [run_im3 $record] status output message
 file delete $record
 check "two-tone script refuses a garbled record" {$status != 0 && ![regexp {im3_dbc} $output]}
 
+# Run the two-tone script on block records named by node
+proc run_split {folder nodes} {
+    global root env
+    set env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh [file join $root scripts im3_figures.tcl] -split {*}$nodes 2>@1} output]
+    unset env(SIGNOFF_DIR)
+    return [list $status $output]
+}
+proc write_split {folder node rows} {
+    set handle [open [file join $folder split_$node.txt] w]
+    foreach row $rows {
+        puts $handle [join $row " "]
+    }
+    close $handle
+}
+close [file tempfile scratch]
+file delete $scratch
+set folder [file join [file dirname $scratch] im3_split_[pid]]
+file mkdir $folder
+write_split $folder cell_out [two_tone_record $minus40 $minus50]
+write_split $folder cell_in [two_tone_record $minus50 $minus40 0.02 0.02]
+lassign [run_split $folder {cell_in cell_out}] status output
+check "split script reads an inner node at its own level" {$status == 0 && [near [printed $output cell_in_tone_mv] 20.0 0.05]
+    && [near [printed $output cell_in_im3_dbc] -32.04 0.1]}
+check "split script reads a levelled output" {$status == 0 && [near [printed $output cell_out_im3_dbc] -40.0 0.1]}
+write_split $folder low_out [two_tone_record $minus40 $minus50 0.045 0.045]
+lassign [run_split $folder {cell_in low_out}] status output
+check "split script refuses an output 10% low" {$status != 0 && ![regexp {low_out_im3_dbc} $output]}
+lassign [run_split $folder {cell_in missing_out}] status output
+check "split script refuses a missing record" {$status != 0}
+lassign [run_split $folder {}] status output
+check "split script refuses an empty node list" {$status != 0}
+file delete -force $folder
+
 set settle [file join $root scripts settle_figures.tcl]
 set status [catch {exec tclsh $settle 2e-6 1e-6 0.005 [file join $cases no_such_file.txt] 2>@1} output]
 check "settling script refuses a missing record" {$status != 0}

@@ -4,6 +4,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 CONFIG   := signoff/cerastep.toml
 CORNER   ?= tt
+CORES    ?= 6
 TCLSH    ?= tclsh
 SIGNOFF  ?= signoff
 
@@ -16,7 +17,7 @@ MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build netlists ctrl layout layout-png test gains plots signoff check pending clean crossings mismatch-long $(BENCHES)
+.PHONY: all build netlists ctrl layout layout-png test gains plots signoff check pending clean crossings mismatch-long im3-split $(BENCHES)
 
 all: build
 
@@ -39,7 +40,7 @@ build/netlist/pga_group4.spice: spice/pga_group4.spice build/netlist/pga_couple.
 layout: build/layout/pga_group4.mag build/netlist/pga_group4.spice
 
 build/layout/pga_group4.mag: layout/pga_group4.tcl layout/pga_cell.tcl layout/pga_mux.tcl \
-		layout/pga_couple.tcl layout/row.tcl
+		layout/pga_couple.tcl layout/leaf.tcl layout/row.tcl
 	@mkdir -p $(@D)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pga_group4.tcl > build/layout/magic.log 2>&1 \
 		|| { tail -20 build/layout/magic.log; exit 1; }
@@ -63,7 +64,6 @@ $(CTRL): build/ctrl/cerastep_ctrl.blif scripts/ctrl_spice.tcl
 # Unit tests of the scripts and the logic netlist
 test: build
 	$(TCLSH) tests/test_measure.tcl
-	$(TCLSH) tests/test_range.tcl
 	$(TCLSH) tests/ctrl_netlist.tcl $(CTRL)
 
 # One bench at one corner, for example: make sweep CORNER=slow_cold
@@ -84,12 +84,16 @@ plots: build
 		build/plots/passband/spec/passband/tt/passband.txt build/plots
 	cp build/plots/gain_tt.png build/plots/passband_tt.png doc/
 
+# IM3 of the last sections, S1's mux and the buffer, each levelled to 50 mV per tone
+im3-split: build
+	$(SIGNOFF) sim benches/design.toml im3_split --corner $(CORNER) --samples 0 --out build/bench/im3_split_$(CORNER)
+
 # Crossings of the ranges and 200 mismatch samples, outside CI, recorded in doc/crossings.md
 crossings: build
-	$(TCLSH) scripts/crossings.tcl crossings
+	$(TCLSH) scripts/crossings.tcl crossings $(CORES)
 
 mismatch-long: build
-	$(TCLSH) scripts/crossings.tcl mismatch-long
+	$(TCLSH) scripts/crossings.tcl mismatch-long $(CORES)
 
 # Whole sign-off: the drawn core, then every row at every corner
 signoff: build

@@ -153,9 +153,19 @@ below was fixed at its cause, with no limit eased.
      - Fix, or reason for none
      - Covered by
    * - 14
-     - IM3_PLACEHOLDER
+     - two_tone set its input from the small-signal gain, so at slow_cold the tones reached
+       46.5 mV, not 50 mV, and read -31.3 dBc. Levelled to 50 mV the same deck gave -30.2 dBc
+       against a limit of -30. The IM3 split showed that the cells set the figure: at -40 C the
+       tail, a copy of the PTAT bias, falls to 105 uA (153 uA at tt), the saturated loads carry
+       80% of the current at a low overdrive, and S2 with S1 alone gave -32.2 dBc where the
+       budget had summed -37.6 dBc. The followers' body effect (gain 0.84) made the cells swing
+       19% more than the output.
      - serious
-     - IM3_FIX_PLACEHOLDER
+     - The bench levels each tone by its measured output in three passes and refuses a figure
+       when a tone ends more than 1% from 50 mV. The followers sit in their own p-well on deep
+       n-well with the body on the source (gain 0.96), at twice the width with 200 uA sinks.
+       The cell tail grew from 16 to 18 vbn units (180 uA at tt), and M4 and M5 are 1% wider
+       to hold the 2 dB end. Three recorded attempts are kept with their figures.
      - two_tone at every corner (row im3), which prints the tone it reached (tone_mv)
    * - 15
      - CI took 26 min 53 s on 8 cores. The sweep's 34 runs took 7,500 s and range_mismatch, 30
@@ -176,7 +186,11 @@ below was fixed at its cause, with no limit eased.
        leakage defines, were tested too: the gain chain alone with ideal bias converges at code
        0 with no gmin stepping. A node set of these two nodes took the steps away at tt only,
        since their levels move by 0.3 V over the corners, so the benches keep gmin stepping and
-       the circuit is unchanged.
+       the circuit is unchanged. One point of the tt sweep (code 10, step word 7) still fails
+       gmin and source stepping after the word change and falls back to ngspice's transient
+       operating point, which signoff notes. Its gain lies on the line of its neighbours (steps
+       of 2.98 and 2.96 dB on either side), and the same point converges by gmin stepping when
+       it is run alone.
      - .ci/run on a clean clone, whose time is recorded with each landing
    * - 16
      - A gain change from 0 to 15 kicks vcn by about 110 mV for 2 us and vbn by about 10 %, and the

@@ -19,7 +19,7 @@ set crossing_benches {startup loop step_dac range passband two_tone}
 switch -- $mode {
     crossings {
         set out build/crossings/crossings
-        set command [list signoff sim benches/crossings.toml {*}$crossing_benches \
+        set command [list signoff sim benches/design.toml {*}$crossing_benches \
             --corner [join $crossing_corners ,] --samples 0 -j $cores --out $out]
     }
     mismatch-long {

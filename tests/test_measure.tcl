@@ -297,5 +297,29 @@ check "settling script refuses a missing record" {$status != 0}
 set status [catch {exec tclsh $settle 2e-6 1e-6 0.005 [file join $cases gains_ideal.txt] 2>@1} output]
 check "settling script refuses a record without four columns" {$status != 0}
 
+# Range figures of the range bench's table, codes 0 and 15 at both step ends
+set figures [measure::range_figures 0 -1.6 28.4]
+check "30 dB at the 2 dB end is on target" {abs([dict get $figures range_error_pct]) < 1e-9}
+set figures [measure::range_figures 7 -2.0 88.0]
+check "a doubled 3 dB range reads 100 %" {abs([dict get $figures range_error_pct] - 100.0) < 1e-9}
+set figures [measure::range_figures 7 43.0 -2.0]
+check "codes 0 and 15 swapped read 200 %" {abs([dict get $figures range_error_pct] - 200.0) < 1e-9}
+set range_script [file join $root scripts range_figures.tcl]
+lassign [run_script $range_script [file join $cases range_ideal.txt]] status output
+check "range script passes ideal ends" {$status == 0 && abs([printed $output range_error_pct]) < 1e-6}
+lassign [run_script $range_script [file join $cases range_worst_high.txt]] status output
+check "range script takes the worse 3 dB end" {$status == 0 && abs([printed $output range_error_pct] - 5.0) < 1e-3}
+lassign [run_script $range_script [file join $cases range_worst_low.txt]] status output
+check "range script takes the worse 2 dB end" {$status == 0 && abs([printed $output range_error_pct] - 5.0) < 1e-3}
+check "range script prints each end's range" {abs([printed $output range_w0_db] - 28.5) < 1e-3}
+lassign [run_script $range_script [file join $cases range_swapped.txt]] status output
+check "range script reads swapped codes as 200 %" {$status == 0 && abs([printed $output range_error_pct] - 200.0) < 1e-3}
+lassign [run_script $range_script [file join $cases range_missing_code.txt]] status output
+check "range script refuses a missing code" {$status != 0 && [string match *lacks* $output]}
+lassign [run_script $range_script [file join $cases gains_garbled.txt]] status output
+check "range script refuses a garbled table" {$status != 0}
+lassign [run_script $range_script [file join $cases no_such_file.txt]] status output
+check "range script refuses a missing table" {$status != 0}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -334,7 +334,7 @@ C {lab_pin.sym} 560 1330 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 560 1300 0 0 {name=l76 lab=vss}
 T {Half-cell replica for vcm} 200 1415 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1520 0 0 {name=M8
-W=7
+W=7.07
 L=1.25
 nf=1
 mult=1
@@ -372,7 +372,7 @@ C {lab_pin.sym} 560 1550 0 0 {name=l83 lab=vcm}
 C {lab_pin.sym} 560 1520 0 0 {name=l84 lab=vss}
 T {one finger of the cell M6} 580 1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 1520 0 0 {name=M10
-W=4
+W=4.5
 L=1
 nf=1
 mult=1
@@ -389,4 +389,4 @@ C {lab_pin.sym} 900 1490 0 0 {name=l85 lab=vcm}
 C {lab_pin.sym} 860 1520 0 0 {name=l86 lab=vbn}
 C {lab_pin.sym} 900 1550 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 900 1520 0 0 {name=l88 lab=vss}
-T {one unit, 10 uA} 920 1460 0 0 0.2 0.2 {}
+T {one finger's share of the cell tail, 18 units over 16, 11.25 uA} 920 1460 0 0 0.2 0.2 {}

@@ -41,7 +41,9 @@ M4 and M5 were set to W=56.56 (fingers of 7.07 um, on the layout grid), with the
 | IM3 (dBc) | -41.1 | -33.5 | -41.4 | -47.5 |
 | Tone (mV) | 49.99 | 49.96 | 49.98 | 50.00 |
 
-It holds at every corner, with 0.5 dB to spare at slow_cold. The other rows, from `signoff sim CONFIG BENCH --schematic --samples 0` on the same tree before and after the change:
+It holds at every corner, with 0.5 dB to spare at slow_cold. With the drawn leaves (pga_cell, pga_mux and pga_couple extracted, `signoff sim signoff/cerastep.toml two_tone --corner C`) the figures are -40.8, -33.1, -41.0 and -47.2 dBc, so only 0.1 dB is left at slow_cold. Wider followers (W=120 and W=160 with their sinks) gave -33.15 and -33.13 dBc there and were not kept. The next step, if more margin is needed, is a tail of 18.5 units (M3 W=74), which gave 0.26 dB more on the schematic and moves the tt range error to 1.4%.
+
+The other rows, from `signoff sim CONFIG BENCH --schematic --samples 0` on the same tree before and after the change:
 
 | Row | Limit | Before, tt | After, tt | Before, slow_cold | After, slow_cold |
 |---|---|---|---|---|---|

@@ -3,6 +3,13 @@
 namespace eval leaf {
     variable placed
 
+    # Start the named cell afresh and make it the edit cell
+    proc new_cell {name} {
+        if {[cellname list exists $name] ne "0"} { cellname delete $name }
+        cellname create $name
+        load $name
+    }
+
     # Snap microns to the 5 nm grid
     proc grid {x} { return [format %.3f [expr {round($x * 200.0) / 200.0}]] }
 

@@ -41,9 +41,7 @@ proc pga_couple::draw {} {
     variable ::layout_dir
     puts "pga_couple: generating devices"
 
-    if {[cellname list exists pga_couple] ne "0"} { cellname delete pga_couple }
-    cellname create pga_couple
-    load pga_couple
+    new_cell pga_couple
 
     set cap [device sky130::sky130_fd_pr__cap_mim_m3_1 w $cap_w l $cap_l]
     set res [device sky130::sky130_fd_pr__res_high_po_0p35 w $res_w l $res_l nx 8 viagl 100 viagr 100]

@@ -10,9 +10,6 @@ foreach leaf {pga_cell pga_couple pga_mux} {
 
 namespace eval ::pga_group4 {
 
-variable couple_width 249.88
-variable mux_width 21.56
-
 # Bypass lines on metal 3: section input to the mux's b pads, run as a pair under the
 # cells' input straps so that both sides see the same neighbours
 variable bypass_width 0.8
@@ -30,10 +27,15 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Place a leaf with its lower left corner at x, and return its width from its abutment box
 proc place {cell name x} {
     box values [snap $x]um 0um [snap $x]um 0um
     getcell $cell
     identify $name
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    return [expr {($x2 - $x1) / 200.0}]
 }
 
 # Metal 2 to metal 3 via with its landing pads
@@ -52,8 +54,6 @@ proc label_port {name index x y} {
 }
 
 proc draw {} {
-    variable couple_width
-    variable mux_width
     variable bypass_width
     variable bypass_y
     variable couple_drop_x
@@ -63,15 +63,13 @@ proc draw {} {
     load pga_group4 -silent
 
     # Place the chain: coupling, four cells, mux, abutted
-    place pga_couple couple 0
+    set couple_width [place pga_couple couple 0]
     set x $couple_width
     foreach name {cell1 cell2 cell3 cell4} {
-        place pga_cell $name $x
-        set x [expr {$x + $::row(width)}]
+        set x [expr {$x + [place pga_cell $name $x]}]
     }
     set mux_x $x
-    place pga_mux mux $mux_x
-    set width [expr {$mux_x + $mux_width}]
+    set width [expr {$mux_x + [place pga_mux mux $mux_x]}]
 
     # Run each bypass line from the coupling's input drop to the mux's b pad
     set half [expr {$bypass_width / 2}]

@@ -136,9 +136,7 @@ proc pga_mux::draw {} {
     variable ::layout_dir
     puts "pga_mux: generating devices"
 
-    if {[cellname list exists pga_mux] ne "0"} { cellname delete pga_mux }
-    cellname create pga_mux
-    load pga_mux
+    new_cell pga_mux
 
     set nmos [device sky130::sky130_fd_pr__nfet_01v8_lvt w [expr {$n_w / $fingers}] l $n_l nf $fingers viagb 100]
     set pmos [device sky130::sky130_fd_pr__pfet_01v8_lvt w [expr {$p_w / $fingers}] l $p_l nf $fingers viagt 100]

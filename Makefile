@@ -10,14 +10,15 @@ SIGNOFF  ?= signoff
 
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-BENCHES  := sweep range mismatch passband two_tone noise power gain_step startup loop step_dac
+BENCHES  := sweep range mismatch passband two_tone noise power gain_step startup loop step_dac model
 CTRL     := build/ctrl/cerastep_ctrl.spice
 
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build netlists ctrl layout layout-png test gains plots signoff check pending clean crossings mismatch-long im3-split $(BENCHES)
+.PHONY: all build netlists ctrl layout layout-png test gains signoff check pending clean crossings mismatch-long im3-split \
+	logic flow model-sweep datasheet $(BENCHES)
 
 all: build
 
@@ -65,24 +66,27 @@ $(CTRL): build/ctrl/cerastep_ctrl.blif scripts/ctrl_spice.tcl
 test: build
 	$(TCLSH) tests/test_measure.tcl
 	$(TCLSH) tests/ctrl_netlist.tcl $(CTRL)
+	$(TCLSH) tests/test_model.tcl
+	$(TCLSH) tests/test_logic.tcl
+	$(TCLSH) tests/test_datasheet.tcl
 
 # One bench at one corner, for example: make sweep CORNER=slow_cold
 $(BENCHES): build
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out build/bench/$@_$(CORNER)
+
+# Self-checking bench around the model and reset test of the mapped logic
+logic: ctrl
+	$(SIGNOFF) sim $(CONFIG) logic --out build/bench/logic
+
+# Control logic through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --out build/bench/flow
 
 # Main job: the gain table at the typical corner
 gains: build
 	$(SIGNOFF) sim $(CONFIG) sweep --corner tt --samples 0 --out build/gains
 	@echo "step word, code, gain at 1 MHz (dB):"
 	@cat build/gains/spec/sweep/tt/gains.txt
-
-# Datasheet plots at the typical corner, copied into doc/
-plots: build
-	$(SIGNOFF) sim $(CONFIG) sweep --corner tt --samples 0 --out build/plots/sweep
-	$(SIGNOFF) sim $(CONFIG) passband --corner tt --samples 0 --out build/plots/passband
-	$(TCLSH) scripts/plots.tcl build/plots/sweep/spec/sweep/tt/gains.txt \
-		build/plots/passband/spec/passband/tt/passband.txt build/plots
-	cp build/plots/gain_tt.png build/plots/passband_tt.png doc/
 
 # IM3 of the last sections, S1's mux and the buffer, each levelled to 50 mV per tone
 im3-split: build
@@ -100,12 +104,21 @@ signoff: build
 	$(SIGNOFF) run signoff/pga_group4.toml
 	$(SIGNOFF) run $(CONFIG)
 
+# Model over every code and step word from 1 kHz to 1 GHz, with each corner's parameters from the sign-off run
+RUN ?= build/signoff/cerastep
+model-sweep:
+	$(TCLSH) scripts/model_sweep.tcl $(RUN) build/model_sweep
+
+# Datasheet from the last sign-off run of both configurations
+datasheet: model-sweep
+	$(TCLSH) scripts/datasheet.tcl $(RUN) build/signoff/pga_group4 build/model_sweep
+
 pending:
 	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
 # Test command of the project
-check: test signoff pending
+check: test signoff datasheet pending
 
 clean:
 	rm -rf build

@@ -3,19 +3,7 @@
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name"
-    }
-}
+source [file join [file dirname [info script]] harness.tcl]
 
 proc near {a b tolerance} {
     return [expr {abs($a - $b) <= $tolerance}]
@@ -321,5 +309,4 @@ check "range script refuses a garbled table" {$status != 0}
 lassign [run_script $range_script [file join $cases no_such_file.txt]] status output
 check "range script refuses a missing table" {$status != 0}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -1,0 +1,3 @@
+* bias_gm
+.subckt bias_gm a b
+.ends

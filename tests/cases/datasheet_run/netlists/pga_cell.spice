@@ -1,0 +1,3 @@
+* pga_cell, extracted by Magic
+.subckt pga_cell a b
+.ends

@@ -37,40 +37,41 @@ current, so that the cells' supply drop does not change dV.
 
 ## Results
 
-Every figure below is from `make signoff` (`signoff run signoff/cerastep.toml`), at the corner
-named in the column. pga_cell, pga_mux and pga_couple are simulated from their extracted layout
-(capacitance only) in every chain position, and every other block from its schematic. A single
-figure is reproduced with `make BENCH CORNER=...`, for example `make sweep CORNER=slow_cold`.
+Every figure below is from `make signoff`, which runs `signoff run` on signoff/pga_group4.toml and
+signoff/cerastep.toml. Both end in SIGNOFF PASS. pga_cell, pga_mux and pga_couple are simulated from
+their extracted layout (capacitance only) in every chain position, and every other block from its
+schematic. The table gives the typical corner and the worst of tt, slow_cold, slow_hot and fast_hot.
+Every corner, the mismatch statistics, the settling transients and the model's parameters are in the
+datasheet, [doc/datasheet.md](doc/datasheet.md), which `make datasheet` generates from the same run.
+A single figure is reproduced with `make BENCH CORNER=...`, for example `make sweep CORNER=slow_cold`.
 
-| Row | Limit | tt | slow_cold | slow_hot | fast_hot |
-|---|---|---|---|---|---|
-| range error, worst step end (range_typical, range_corners) | 2% at tt, 15% | 1.39% | 9.12% | 9.17% | 8.99% |
-| deviation from the best-fit line (linearity) | 1.0 dB | 0.051 dB | 0.064 dB | 0.093 dB | 0.085 dB |
-| step error from the mean step (stretch row) | 0.15 dB | 0.041 dB | 0.119 dB | 0.061 dB | 0.035 dB |
-| lower -3 dB point at code 15, step word 7 | 200 kHz or less | 74.6 kHz | 62.5 kHz | 58.9 kHz | 91.7 kHz |
-| upper -3 dB point at code 15, step word 7 | 20 MHz or more | 39.0 MHz | 30.9 MHz | 33.3 MHz | 47.5 MHz |
-| IM3 at 50 mV per tone out, 10 and 11 MHz | -30 dBc or less | -40.8 dBc | -33.1 dBc | -40.9 dBc | -47.2 dBc |
-| tone level that two_tone reached | 50 mV within 1% | 49.98 mV | 49.95 mV | 49.98 mV | 50.00 mV |
-| input-referred noise at 1 MHz, code 15 | 15 nV/rtHz at tt | 11.8 | 10.5 | 14.2 | 13.0 |
-| power at code 15, buffer included | 9 mW at tt | 5.66 mW | 3.57 mW | 4.76 mW | 8.73 mW |
-| step DAC loop phase margin | 60 deg or more | 80.7 | 89.0 | 81.7 | 73.3 |
-| bias start-up, worst of 1 us and 100 us ramps | 10 us | 0.60 us | 1.02 us | 0.79 us | 0.45 us |
-| dV change from 1.62 to 1.98 V (dac_supply) | 1 mV | 0.025 mV | 0.021 mV | 0.014 mV | 0.145 mV |
-| gain at code 15 against seven equal step words (step_word_error) | 0.5 dB | 0.009 dB | 0.322 dB | 0.014 dB | 0.073 dB |
-| output settling after a gain change (gain_step_settle) | 40 us | 3.2 us | see below | 4.2 us | 4.2 us |
+| Row | Limit | tt | Worst corner |
+|---|---|---|---|
+| range error, worse step end (range_typical, range_corners) | 2% at tt, 15% | 1.39% | 9.17% (slow_hot) |
+| deviation from the best-fit line (linearity) | 1.0 dB | 0.051 dB | 0.093 dB (slow_hot) |
+| step error from the mean step (stretch row) | 0.15 dB | 0.041 dB | 0.119 dB (slow_cold) |
+| lower -3 dB point at code 15, step word 7 | 200 kHz or less | 74.6 kHz | 91.7 kHz (fast_hot) |
+| upper -3 dB point at code 15, step word 7 | 20 MHz or more | 39.0 MHz | 30.9 MHz (slow_cold) |
+| IM3 at 50 mV per tone out, 10 and 11 MHz | -30 dBc or less | -40.8 dBc | -33.1 dBc (slow_cold) |
+| input-referred noise at 1 MHz, code 15 | 15 nV/rtHz at tt | 11.8 nV/rtHz | 14.2 nV/rtHz (slow_hot, stretch row) |
+| power at code 15, buffer included | 9 mW at tt | 5.66 mW | 8.73 mW (fast_hot, stretch row) |
+| step DAC loop phase margin | 60 deg or more | 80.7 deg | 73.3 deg (fast_hot) |
+| bias start-up, worse of 1 us and 100 us ramps | 10 us | 0.60 us | 1.02 us (slow_cold) |
+| output settling after a gain change (gain_step_settle) | 40 us | 3.2 us | 35.7 us (slow_cold, 10 mismatch samples) |
+| model against transistors at 1 MHz, every code, both step ends (model_agreement) | 0.3 dB | 0.032 dB | 0.065 dB (fast_hot) |
 
-Mismatch runs at slow_cold, 30 samples with fixed seeds unless stated:
+Mismatch runs at slow_cold, 30 samples with fixed seeds: all 30 monotonic, worst single-step error
+0.255 dB (limit 0.5 dB), worst output offset at code 15 2.46 mV (limit 60 mV), worst range error
+12.6% (range_mismatch, limit 15%). The 200-sample run of `make mismatch-long` and the blocks'
+benches at the crossings of the supply, temperature and passive ranges (`make crossings`) are in
+doc/crossings.md.
 
-| Row | Limit | Worst sample |
-|---|---|---|
-| every sample monotonic (mismatch_monotonic) | all | all 30 monotonic |
-| single-step error from the sample's mean step (mismatch_step_error) | 0.5 dB | 0.255 dB |
-| differential output offset at code 15 (mismatch_offset) | 60 mV | 2.46 mV |
-| range error at both step ends (range_mismatch) | 15% | 12.6% |
-| output settling after a gain change, 10 samples (gain_step_settle) | 40 us | 35.7 us |
-
-The 200-sample run of `make mismatch-long` and the blocks' benches at the crossings of the
-supply, temperature and passive ranges (`make crossings`) are in doc/crossings.md.
+The control logic has no failed check in the self-checking bench around the model and no unknown
+output after reset in the mapped netlist. Routed by the stock flow and timed for a 10 MHz word rate
+with a 5% derate, its worst setup slack is 9.39 ns and its worst hold slack 0.27 ns over the slow and
+fast corners, with no routing or antenna violation. All four planted faults are caught: the start-up
+gate (bias_startup), S2's swapped mux selects (model_agreement), the input-pair finger in the layout
+(LVS of pga_group4) and the step decoder off by one (logic_bench).
 
 The drawn core, `signoff run signoff/pga_group4.toml`, on its extracted netlist:
 
@@ -79,30 +80,28 @@ The drawn core, `signoff run signoff/pga_group4.toml`, on its extracted netlist:
 | DRC, the kit's KLayout deck and Magic's full rules | no error | clean |
 | LVS against the section netlist | match | 50 devices and 12 ports match |
 | section gain at 1 MHz, step word 7, real bias and DAC, next section as load (section_gain) | 11.4 to 12.6 dB | 11.75 to 11.80 dB over tt, slow_cold and fast_hot |
-| planted fault: one input-pair finger on the other side | caught by LVS | caught |
 | area | | 35,300 um2 (407 by 87 um) |
 
-Noise and power bind at tt only; the other corners are printed by stretch rows. A gain change
-from code 0 to 15 moves vcn by about 120 mV for 2 us and vbn by about 10%, which the gain_step bench
-records. The rows of the real-number model, the logic bench and the control-logic flow are not
-built yet and stand in signoff/pending.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A row or part that is not met
+or not built would stand in signoff/pending, which `make pending` prints. The list is empty.
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The drawn core ends in
-SIGNOFF PASS. The whole circuit ends in SIGNOFF OPEN while the parts listed in signoff/pending
-are not built. Each open item is printed by `make pending`.
+![Gain against code at every corner, both step ends](doc/datasheet_gain.png)
 
-![Gain against code at the typical corner](doc/gain_tt.png)
+![Passband at code 15, step word 7, every corner](doc/datasheet_passband.png)
 
-![Passband at code 15, step word 7, typical corner](doc/passband_tt.png)
-
-The two plots are generated by `make plots` from the sweep and passband benches at tt, with the
-extracted core leaves.
+The plots are drawn by `make datasheet` from the sweep and passband benches of the sign-off run,
+with the extracted core leaves.
 
 ## Getting started
 
 The project needs the tools of this machine: xschem, Magic, ngspice, Yosys (with read_slang), Icarus
-Verilog, tclsh with tcllib, gnuplot and Python with the klayout module for the plots, the sky130A kit under `$PDK_ROOT`, and the
-sign-off command `signoff`, which judges every row.
+Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and
+the sign-off command `signoff`, which judges every row. A fresh machine also needs Tcl with tcllib and
+gnuplot for the datasheet plots (Python with the klayout module draws the layout picture):
+
+```
+apt-get install tcl tcllib make patch gnuplot-nox
+```
 
 Run the main job, the gain table at the typical corner:
 
@@ -110,7 +109,8 @@ Run the main job, the gain table at the typical corner:
 make gains
 ```
 
-Pass the tests (build from source, script and logic tests, the whole sign-off run, the open items):
+Pass the tests (build from source, the script, model and logic tests, the whole sign-off run, the
+datasheet from that run, the open items):
 
 ```
 make check
@@ -144,6 +144,8 @@ make check
 | pga_group4 layout | layout/pga_group4.tcl | the drawn section: the three leaves abutted, bypass lines on metal 3, ports labelled |
 | cerastep | spice/cerastep.spice | the whole circuit with supply-wiring estimates |
 | cerastep_ctrl | rtl/cerastep_ctrl.sv | latches and decoder, mapped to sky130_fd_sc_hd by `make ctrl` |
+| cerastep_model | model/cerastep_model.sv | real-number SystemVerilog model around the RTL of cerastep_ctrl, with its parameters read from a file that the model bench's block runs write |
+| flow | flow/, scripts/flow.tcl | cerastep_ctrl through the stock OpenROAD flow on sky130hd, load timed as the latch enable at 10 MHz |
 
 ## Make targets
 
@@ -153,15 +155,19 @@ make check
 | `make layout` | draws pga_cell, pga_mux, pga_couple and pga_group4 in Magic into build/layout |
 | `make layout-png` | the picture of the drawn core, doc/pga_group4.png |
 | `make gains` | the gain table at the typical corner |
-| `make BENCH CORNER=C` | one bench at one corner: sweep, range, mismatch, passband, two_tone, noise, power, gain_step, startup, loop, step_dac |
+| `make BENCH CORNER=C` | one bench at one corner: sweep, range, mismatch, passband, two_tone, noise, power, gain_step, startup, loop, step_dac, model |
 | `make im3-split CORNER=C` | IM3 of the last sections, the S1 mux and the buffer, each levelled to 50 mV per tone |
 | `make crossings` | the blocks' shortest benches at the crossings of the ranges, written to doc/crossings.md |
 | `make mismatch-long` | the mismatch bench with 200 samples at slow_cold, written to doc/crossings.md |
-| `make test` | tests of the measurement scripts and of the logic netlist in ngspice |
-| `make plots` | the datasheet plots in doc/ |
+| `make model CORNER=C` | the model's block runs, its Icarus sweep and the whole circuit at step words 0 and 7, and the model's worst error |
+| `make logic` | the self-checking bench around the model and the reset test of the mapped logic |
+| `make flow` | cerastep_ctrl through the stock OpenROAD flow, slack at the slow and fast corners and violations |
+| `make test` | tests of the measurement, model, logic and datasheet scripts and of the logic netlist in ngspice |
 | `make signoff` | the whole sign-off run of both configurations |
-| `make check` | build, test, sign-off and the open items, as CI runs it |
+| `make model-sweep` | the model at every code and step word from 1 kHz to 1 GHz, with each corner's parameters from the sign-off run, into build/model_sweep |
+| `make datasheet` | doc/datasheet.md and its plots from the last sign-off run and the model sweep |
+| `make check` | build, test, sign-off, the datasheet and the open items, as CI runs it |
 
 Design notes are in doc/: the review of the plan and of the first cut (design_review.rst), the
-crossings and the long mismatch run (crossings.md), the recorded IM3 attempts (attempts/) and one
-note for each design failure met so far (failures/).
+crossings and the long mismatch run (crossings.md), the recorded attempts at IM3 and at the model's
+agreement (attempts/) and one note for each design failure met so far (failures/).

@@ -4,16 +4,8 @@ package require csv
 package require json
 source [file join [file dirname [info script]] measure.tcl]
 
-namespace eval sheet {}
-
-proc sheet::read_text {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
+namespace eval sheet {
+    namespace import ::measure::read_text
 }
 
 proc sheet::is_number {text} {

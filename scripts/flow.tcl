@@ -1,17 +1,10 @@
 # Control logic through the stock OpenROAD flow
 
-namespace eval flow {
-    variable corners {slow fast}
-}
+source [file join [file dirname [info script]] measure.tcl]
 
-proc flow::read_text {path} {
-    if {![file readable $path]} {
-        error "missing report $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
+namespace eval flow {
+    namespace import ::measure::read_text
+    variable corners {slow fast}
 }
 
 # Read the slack report into a dict of corner, then max or min, to the worst slack (ns)

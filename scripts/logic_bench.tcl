@@ -1,15 +1,9 @@
 # Logic bench and reset test in Icarus
 
-namespace eval logic {}
+source [file join [file dirname [info script]] measure.tcl]
 
-proc logic::read_text {path} {
-    if {![file readable $path]} {
-        error "missing file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
+namespace eval logic {
+    namespace import ::measure::read_text
 }
 
 # Read the one line "name = N" of a simulator log

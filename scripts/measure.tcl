@@ -1,6 +1,19 @@
 # Gain-sweep and two-tone measurements
 
-namespace eval measure {}
+namespace eval measure {
+    namespace export read_text
+}
+
+# Whole text of a file, failing on a missing or unreadable one
+proc measure::read_text {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
 
 # Read numeric rows, failing on a missing file, a garbled line or too few columns
 proc measure::read_rows {path columns} {

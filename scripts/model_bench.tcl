@@ -1,6 +1,9 @@
 # Cerastep model bench
 
+source [file join [file dirname [info script]] measure.tcl]
+
 namespace eval model {
+    namespace import ::measure::read_text
     variable root [pwd]
     variable probe_hz 1e6
     variable pole_probe_hz 50e6
@@ -8,16 +11,6 @@ namespace eval model {
     variable agreement_db 0.02
     variable codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
     variable compared_words {0 7}
-}
-
-proc model::read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 proc model::number {text where} {

@@ -5,12 +5,7 @@ package require json
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval sheet {
-    namespace import ::measure::read_text
-}
-
-proc sheet::is_number {text} {
-    return [expr {[string is double -strict $text] && ![string match -nocase *nan* $text]
-        && ![string match -nocase *inf* $text]}]
+    namespace import ::measure::read_text ::measure::is_number
 }
 
 # Rows of spec/values.csv as a dict of row name to {where value unit netlist} lists

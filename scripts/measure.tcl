@@ -1,7 +1,13 @@
 # Gain-sweep and two-tone measurements
 
 namespace eval measure {
-    namespace export read_text
+    namespace export read_text is_number
+}
+
+# A finite number, refusing nan and inf, which Tcl's own test lets through
+proc measure::is_number {text} {
+    return [expr {[string is double -strict $text] && ![string match -nocase *nan* $text]
+        && ![string match -nocase *inf* $text]}]
 }
 
 # Whole text of a file, failing on a missing or unreadable one
@@ -36,8 +42,7 @@ proc measure::read_rows {path columns} {
         }
         set row {}
         foreach field [lrange $fields 0 [expr {$columns - 1}]] {
-            if {![string is double -strict $field] || [string match -nocase *nan* $field]
-                    || [string match -nocase *inf* $field]} {
+            if {![is_number $field]} {
                 close $handle
                 error "$path line $number: '$field' is not a number"
             }

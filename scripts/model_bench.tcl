@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval model {
-    namespace import ::measure::read_text
+    namespace import ::measure::read_text ::measure::is_number
     variable root [pwd]
     variable probe_hz 1e6
     variable pole_probe_hz 50e6
@@ -14,8 +14,7 @@ namespace eval model {
 }
 
 proc model::number {text where} {
-    if {![string is double -strict $text] || [string match -nocase *nan* $text]
-            || [string match -nocase *inf* $text]} {
+    if {![is_number $text]} {
         error "$where: '$text' is not a number"
     }
     return [expr {double($text)}]
@@ -446,16 +445,9 @@ proc model::main {} {
                                +response=[file join $directory model_response.txt]]
     set model [wave_gains [file join $directory model_wave.txt] $probe_hz]
     set response [dict create]
-    set number 0
-    foreach line [split [read_text [file join $directory model_response.txt]] \n] {
-        incr number
-        if {[llength $line] == 0} {
-            continue
-        }
-        if {[llength $line] != 4} {
-            error "model_response.txt line $number: expected 'word code response_db gain_db'"
-        }
-        lassign $line word code level pin
+    foreach row [table_rows [file join $directory model_response.txt] {word code response_db gain_db}] {
+        lassign $row number fields
+        lassign $fields word code level pin
         dict set response [list $word $code] [number $level "model_response.txt line $number"]
         if {abs($level - [number $pin "model_response.txt line $number"]) > 1e-6} {
             error "gain_db $pin differs from response_db $level at word $word code $code"

@@ -2,7 +2,7 @@
 
 The real-number model (model/cerastep_model.sv) builds the chain from first-order sections: a high-pass coupling at each enabled section's input, a pole per cell, a mux at each section's output, then out_couple and a pole for out_buffer. Every number comes from params.txt, which the `model` command bench writes from block runs at the corner it runs (scripts/model_bench.tcl with the decks benches/model_*.sp). The same bench runs the model in Icarus, simulates the whole circuit at every code at step words 0 and 7, and prints the worst gap as `error_db`. The row model_agreement holds it to 0.3 dB at every corner.
 
-The transistor gain is taken from the input pins to the output pins (`vdb(outp, outn) - vdb(inp, inn)`), since the model's input is `inp - inn`. The 50 Ohm source costs 0.0045 dB at code 0 and would otherwise show as a model error. Every figure below is from `signoff sim build/helper_model/model.toml model --corner C`, with pga_cell, pga_mux and pga_couple extracted from the layout (capacitance only) and every other block from its schematic, as signoff/cerastep.toml sets them up.
+The transistor gain is taken from the input pins to the output pins (`vdb(outp, outn) - vdb(inp, inn)`), since the model's input is `inp - inn`. The 50 Ohm source costs 0.0045 dB at code 0 and would otherwise show as a model error. Every figure below is from `signoff sim` of the model bench at corner C, with the configuration signoff/cerastep.toml plus that bench's entry (what `make model CORNER=C` runs now), with pga_cell, pga_mux and pga_couple extracted from the layout (capacitance only) and every other block from its schematic, as signoff/cerastep.toml sets them up.
 
 ## Attempt 1: blocks alone
 

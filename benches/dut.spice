@@ -6,7 +6,7 @@
 .include $ROOT/spice/pga_group1.spice
 .include $ROOT/spice/cerastep.spice
 
-xdut vdd 0 inp inn outp outn vref gain3 gain2 gain1 gain0 step2 step1 step0 load rst_n cerastep
+xdut vdd 0 inp inn outp outn vref gain3 gain2 gain1 gain0 step2 step1 step0 load rst_n pd settle cerastep
 
 * supply and the system reference
 vsupply vdd 0 {vdd}

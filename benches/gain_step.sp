@@ -30,6 +30,10 @@ vload load_drive 0 {vdd}
 rload load_drive load 1k
 vreset reset_drive 0 {vdd}
 rreset reset_drive rst_n 1k
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
+vsettle settle_drive 0 0
+rsettle settle_drive settle 1k
 
 .control
 set wr_singlescale

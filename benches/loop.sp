@@ -4,8 +4,8 @@ Cerastep step DAC voltage-to-current loop
 vsupply vdd 0 {vdd}
 vreference vref_drive 0 1.2
 rreference vref_drive vref 1k
-xbias vdd 0 vdd vcn vbn vcm vbuf iptat bias_gm
-xdac vdd 0 vref vbn iptat s0 s1 s2 s3 s4 s5 s6 s7 n0 n1 n2 n3 n4 n5 n6 n7 vcn step_dac
+xbias vdd 0 vdd vcn vbn vcm vbuf iptat 0 vdd bias_gm
+xdac vdd 0 vref vbn iptat s0 s1 s2 s3 s4 s5 s6 s7 n0 n1 n2 n3 n4 n5 n6 n7 vcn 0 vdd step_dac
 rs0 s0 0 1k
 rs1 s1 0 1k
 rs2 s2 0 1k

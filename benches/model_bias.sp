@@ -3,8 +3,8 @@
 * supply, reference, bias and step DAC
 vsupply vdd 0 {vdd}
 vreference vref 0 1.2
-xbias vdd 0 vdd vcn vbn vcm vbuf iptat bias_gm
-xdac vdd 0 vref vbn iptat s0 s1 s2 s3 s4 s5 s6 s7 n0 n1 n2 n3 n4 n5 n6 n7 vcn step_dac
+xbias vdd 0 vdd vcn vbn vcm vbuf iptat 0 vdd bias_gm
+xdac vdd 0 vref vbn iptat s0 s1 s2 s3 s4 s5 s6 s7 n0 n1 n2 n3 n4 n5 n6 n7 vcn 0 vdd step_dac
 
 * Decode the step word held on node word into tap selects, each through 1 kOhm, so that
 * one alter of vword sets a step word.

@@ -8,7 +8,7 @@ Cerastep model block run: output buffer into the filter load
 * output coupling and buffer with 2 pF and 10 kOhm a side
 rsource_p source_p inp 50
 rsource_n source_n inn 50
-xoutcouple 0 inp inn bufp bufn vbuf out_couple
+xoutcouple 0 inp inn bufp bufn vbuf vdd out_couple
 xbuffer vdd buffer_ground bufp bufn outp outn vbn out_buffer
 vground buffer_ground 0 0
 cload_p outp 0 2p

@@ -13,7 +13,7 @@ renable en vdd 1k
 vground cells_ground 0 0
 
 * coupling and driving cell, the cell under test, and two cells of load
-xcouple 0 inp inn cp cn vcm pga_couple
+xcouple 0 inp inn cp cn vcm vdd pga_couple
 xdrive vdd cells_ground vdd cp cn c1p c1n vcn vbn en pga_cell
 xcell vdd cells_ground vdd c1p c1n c2p c2n vcn vbn en pga_cell
 xnext vdd cells_ground vdd c2p c2n c3p c3n vcn vbn en pga_cell

@@ -13,7 +13,7 @@ renable enable_drive en 1k
 rsource4_p source_p in4p_sense 50
 vsense4 in4p_sense in4p 0
 rsource4_n source_n in4n 50
-xcouple4 0 in4p in4n k4p k4n vcm pga_couple
+xcouple4 0 in4p in4n k4p k4n vcm vdd pga_couple
 xfirst4 vdd 0 vdd k4p k4n a4p a4n vcn vbn en pga_cell
 xload4 vdd 0 vdd a4p a4n b4p b4n vcn vbn en pga_cell
 
@@ -21,7 +21,7 @@ xload4 vdd 0 vdd a4p a4n b4p b4n vcn vbn en pga_cell
 rsource2_p source_p in2p_sense 50
 vsense2 in2p_sense in2p 0
 rsource2_n source_n in2n 50
-xcouple2 0 in2p in2n k2p k2n vcm pga_couple2
+xcouple2 0 in2p in2n k2p k2n vcm vdd pga_couple2
 xfirst2 vdd 0 vdd k2p k2n a2p a2n vcn vbn en pga_cell
 xload2 vdd 0 vdd a2p a2n b2p b2n vcn vbn en pga_cell
 
@@ -29,7 +29,7 @@ xload2 vdd 0 vdd a2p a2n b2p b2n vcn vbn en pga_cell
 rsource1_p source_p in1p_sense 50
 vsense1 in1p_sense in1p 0
 rsource1_n source_n in1n 50
-xcouple1 0 in1p in1n k1p k1n vcm pga_couple1
+xcouple1 0 in1p in1n k1p k1n vcm vdd pga_couple1
 xfirst1 vdd 0 vdd k1p k1n a1p a1n vcn vbn en pga_cell
 xload1 vdd 0 vdd a1p a1n b1p b1n vcn vbn en pga_cell
 
@@ -37,7 +37,7 @@ xload1 vdd 0 vdd a1p a1n b1p b1n vcn vbn en pga_cell
 rsourceo_p source_p inop_sense 50
 vsenseo inop_sense inop 0
 rsourceo_n source_n inon 50
-xoutcouple 0 inop inon bufp bufn vbuf out_couple
+xoutcouple 0 inop inon bufp bufn vbuf vdd out_couple
 xbuffer vdd 0 bufp bufn outp outn vbn out_buffer
 cload_p outp 0 2p
 rload_p outp 0 10k

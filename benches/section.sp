@@ -8,8 +8,8 @@ Cerastep four-cell section gain with the bias and step DAC
 * bias and DAC from the supply, reference at 1.2 V, load gates on the string top
 vsupply vdd 0 {vdd}
 vreference vref 0 1.2
-xbias vdd 0 vdd vcn vbn vcm vbuf iptat bias_gm
-xdac vdd 0 vref vbn iptat s0 s1 s2 s3 s4 s5 s6 s7 n0 n1 n2 n3 n4 n5 n6 n7 vcn step_dac
+xbias vdd 0 vdd vcn vbn vcm vbuf iptat 0 vdd bias_gm
+xdac vdd 0 vref vbn iptat s0 s1 s2 s3 s4 s5 s6 s7 n0 n1 n2 n3 n4 n5 n6 n7 vcn 0 vdd step_dac
 
 * step word 7 through 1 kOhm
 rs7 s7 vdd 1k
@@ -44,8 +44,8 @@ rsource_p source_p inp 50
 rsource_n source_n inn 50
 
 * the section under test, loaded by the next four-cell section, enabled
-xdut vdd 0 vdd inp inn outp outn vcn vbn vcm en en_n pga_group4
-xnext vdd 0 vdd outp outn nextp nextn vcn vbn vcm vdd 0 pga_group4
+xdut vdd 0 vdd inp inn outp outn vcn vbn vcm en en_n vdd pga_group4
+xnext vdd 0 vdd outp outn nextp nextn vcn vbn vcm vdd 0 vdd pga_group4
 
 .control
 * gain at 1 MHz with the section enabled, then bypassed

@@ -12,10 +12,10 @@ rinp in_drive inp 50
 rinn in_drive inn 50
 
 * Bias block, with vtop on the DAC supply
-xbias vdd_bias 0 vdd vcn vbn vcm vbuf iptat bias_gm
+xbias vdd_bias 0 vdd vcn vbn vcm vbuf iptat 0 vdd_bias bias_gm
 
 * Step DAC at word 7, selects through 1 kOhm
-xdac vdd 0 vref vbn iptat s0 s1 s2 s3 s4 s5 s6 s7 n0 n1 n2 n3 n4 n5 n6 n7 vcn step_dac
+xdac vdd 0 vref vbn iptat s0 s1 s2 s3 s4 s5 s6 s7 n0 n1 n2 n3 n4 n5 n6 n7 vcn 0 vdd step_dac
 rs0 s0 0 1k
 rs1 s1 0 1k
 rs2 s2 0 1k
@@ -34,29 +34,29 @@ rn6 n6 vdd 1k
 rn7 n7 0 1k
 
 * Chain every cell with its coupling, all sections on
-xcouple8a 0 inp inn a0p a0n vcm pga_couple
+xcouple8a 0 inp inn a0p a0n vcm vdd pga_couple
 xcell1 vdd 0 vdd a0p a0n a1p a1n vcn vbn vdd pga_cell
 xcell2 vdd 0 vdd a1p a1n a2p a2n vcn vbn vdd pga_cell
 xcell3 vdd 0 vdd a2p a2n a3p a3n vcn vbn vdd pga_cell
 xcell4 vdd 0 vdd a3p a3n a4p a4n vcn vbn vdd pga_cell
-xcouple8b 0 a4p a4n b0p b0n vcm pga_couple
+xcouple8b 0 a4p a4n b0p b0n vcm vdd pga_couple
 xcell5 vdd 0 vdd b0p b0n b1p b1n vcn vbn vdd pga_cell
 xcell6 vdd 0 vdd b1p b1n b2p b2n vcn vbn vdd pga_cell
 xcell7 vdd 0 vdd b2p b2n b3p b3n vcn vbn vdd pga_cell
 xcell8 vdd 0 vdd b3p b3n b4p b4n vcn vbn vdd pga_cell
-xcouple4 0 b4p b4n c0p c0n vcm pga_couple
+xcouple4 0 b4p b4n c0p c0n vcm vdd pga_couple
 xcell9 vdd 0 vdd c0p c0n c1p c1n vcn vbn vdd pga_cell
 xcell10 vdd 0 vdd c1p c1n c2p c2n vcn vbn vdd pga_cell
 xcell11 vdd 0 vdd c2p c2n c3p c3n vcn vbn vdd pga_cell
 xcell12 vdd 0 vdd c3p c3n c4p c4n vcn vbn vdd pga_cell
-xcouple2 0 c4p c4n d0p d0n vcm pga_couple2
+xcouple2 0 c4p c4n d0p d0n vcm vdd pga_couple2
 xcell13 vdd 0 vdd d0p d0n d1p d1n vcn vbn vdd pga_cell
 xcell14 vdd 0 vdd d1p d1n d2p d2n vcn vbn vdd pga_cell
-xcouple1 0 d2p d2n e0p e0n vcm pga_couple1
+xcouple1 0 d2p d2n e0p e0n vcm vdd pga_couple1
 xcell15 vdd 0 vdd e0p e0n e1p e1n vcn vbn vdd pga_cell
 
 * Buffer on vbuf with the filter load
-xcoupleout 0 e1p e1n f0p f0n vbuf out_couple
+xcoupleout 0 e1p e1n f0p f0n vbuf vdd out_couple
 xbuffer vdd 0 f0p f0n outp outn vbn out_buffer
 rloadp outp 0 10k
 rloadn outn 0 10k

@@ -5,8 +5,8 @@ Cerastep step DAC against the supply
 * Bias and DAC from one supply, reference held at 1.2 V
 vsupply vdd 0 {vdd}
 vreference vref 0 1.2
-xbias vdd 0 vdd vcn vbn vcm vbuf iptat bias_gm
-xdac vdd 0 vref vbn iptat s0 s1 s2 s3 s4 s5 s6 s7 n0 n1 n2 n3 n4 n5 n6 n7 vcn step_dac
+xbias vdd 0 vdd vcn vbn vcm vbuf iptat 0 vdd bias_gm
+xdac vdd 0 vref vbn iptat s0 s1 s2 s3 s4 s5 s6 s7 n0 n1 n2 n3 n4 n5 n6 n7 vcn 0 vdd step_dac
 
 * Select word 0 or word 7 through 1 kOhm, following the supply
 rs0 s0 vdd {1k + word7*1e12}

@@ -24,3 +24,9 @@ vload load_drive 0 {vdd}
 rload load_drive load 1k
 vreset reset_drive 0 {vdd}
 rreset reset_drive rst_n 1k
+
+* power-down and fast settling off
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
+vsettle settle_drive 0 0
+rsettle settle_drive settle 1k

@@ -36,6 +36,9 @@ yosys dfflibmap -liberty $liberty -dont_use *lpflow*
 yosys abc -liberty $liberty -dont_use *lpflow* -dont_use *probe*
 yosys opt_clean -purge
 
+# Buffer the mode pins that pass straight through, because a subcircuit can't show one net as two ports
+yosys insbuf -buf sky130_fd_sc_hd__buf_2 A X
+
 # Refuse any latch or gate left unmapped, and any latch without its clear
 yosys select -assert-none t:\$*
 yosys select -assert-count 7 t:sky130_fd_sc_hd__dlrtp_*

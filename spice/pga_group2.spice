@@ -1,9 +1,9 @@
 * Cerastep two-cell section
 
-.subckt pga_group2 vdd vss vtop inp inn outp outn vcn vbn vcm en en_n
+.subckt pga_group2 vdd vss vtop inp inn outp outn vcn vbn vcm en en_n settle_n
 
 * Couple the input to vcm
-xcouple vss inp inn cp cn vcm pga_couple2
+xcouple vss inp inn cp cn vcm settle_n pga_couple2
 
 * Cascade the gain cells
 xcell1 vdd vss vtop cp cn c1p c1n vcn vbn en pga_cell

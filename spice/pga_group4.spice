@@ -1,9 +1,9 @@
 * Cerastep four-cell section
 
-.subckt pga_group4 vdd vss vtop inp inn outp outn vcn vbn vcm en en_n
+.subckt pga_group4 vdd vss vtop inp inn outp outn vcn vbn vcm en en_n settle_n
 
 * Couple the input to vcm
-xcouple vss inp inn cp cn vcm pga_couple
+xcouple vss inp inn cp cn vcm settle_n pga_couple
 
 * Cascade the gain cells
 xcell1 vdd vss vtop cp cn c1p c1n vcn vbn en pga_cell

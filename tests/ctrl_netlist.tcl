@@ -34,8 +34,8 @@ foreach path [list $netlist $models $cells] {
 }
 
 # Check the subcircuit ports and their order
-set ports {vdd vss gain3 gain2 gain1 gain0 step2 step1 step0 load rst_n en3 en2 en1 en0 en_n3 en_n2 en_n1 en_n0
-    sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 sel_n7 sel_n6 sel_n5 sel_n4 sel_n3 sel_n2 sel_n1 sel_n0}
+set ports {vdd vss gain3 gain2 gain1 gain0 step2 step1 step0 load rst_n pd settle en3 en2 en1 en0 en_n3 en_n2 en_n1 en_n0
+    sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 sel_n7 sel_n6 sel_n5 sel_n4 sel_n3 sel_n2 sel_n1 sel_n0 pd_out pd_out_n settle_out settle_out_n}
 set handle [open $netlist]
 set header ""
 regexp -line {^\.subckt\s+cerastep_ctrl\s+(.*)$} [read $handle] -> header

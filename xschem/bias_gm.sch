@@ -12,6 +12,8 @@ C {iopin.sym} 40 220 0 0 {name=p5 lab=vbn sim_pinnumber=5}
 C {iopin.sym} 40 260 0 0 {name=p6 lab=vcm sim_pinnumber=6}
 C {iopin.sym} 40 300 0 0 {name=p7 lab=vbuf sim_pinnumber=7}
 C {iopin.sym} 40 340 0 0 {name=p8 lab=iptat sim_pinnumber=8}
+C {iopin.sym} 40 380 0 0 {name=p9 lab=pd sim_pinnumber=9}
+C {iopin.sym} 40 420 0 0 {name=p10 lab=pd_n sim_pinnumber=10}
 T {Constant-gm core} 200 95 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M1
 W=16
@@ -232,7 +234,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 220 890 0 0 {name=l50 lab=vdd}
 C {lab_pin.sym} 180 860 0 0 {name=l51 lab=vpg}
-C {lab_pin.sym} 220 830 0 0 {name=l52 lab=pd}
+C {lab_pin.sym} 220 830 0 0 {name=l52 lab=pe}
 C {lab_pin.sym} 220 860 0 0 {name=l53 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 860 0 0 {name=M11C
 W=40
@@ -248,7 +250,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 560 890 0 0 {name=l54 lab=pd}
+C {lab_pin.sym} 560 890 0 0 {name=l54 lab=pe}
 C {lab_pin.sym} 520 860 0 0 {name=l55 lab=vpc}
 C {lab_pin.sym} 560 830 0 0 {name=l56 lab=vbn}
 C {lab_pin.sym} 560 860 0 0 {name=l57 lab=vdd}

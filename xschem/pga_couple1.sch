@@ -10,6 +10,7 @@ C {iopin.sym} -400 -520 0 0 {name=p3 lab=an sim_pinnumber=3}
 C {iopin.sym} -400 -480 0 0 {name=p4 lab=yp sim_pinnumber=4}
 C {iopin.sym} -400 -440 0 0 {name=p5 lab=yn sim_pinnumber=5}
 C {iopin.sym} -400 -400 0 0 {name=p6 lab=vb sim_pinnumber=6}
+C {iopin.sym} -400 -360 0 0 {name=p7 lab=settle_n sim_pinnumber=7}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CP model=cap_mim_m3_1 W=27 L=27 MF=16 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=yp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=ap}
@@ -66,3 +67,31 @@ C {capa.sym} 1200 0 0 0 {name=C5 m=1 value=1.2p footprint=1206 device="wire esti
 C {lab_pin.sym} 1200 -30 0 0 {name=l37 lab=yn}
 C {lab_pin.sym} 1200 30 0 0 {name=l38 lab=an}
 T {wire estimates from the extracted four-cell coupling: the output buses' load, which must stay the same in every section for equal loss per cell, and the capacitor fringe, which grows with the unit count} 800 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 150 -300 0 0 {name=RSP W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 150 -330 0 0 {name=ls1 lab=yp}
+C {lab_pin.sym} 150 -270 0 0 {name=ls2 lab=sp}
+C {lab_pin.sym} 130 -300 0 0 {name=ls3 lab=vss}
+T {settle resistor, two halves of 10 um, R_settle = R_coupling / 11, corner raised 23 times} 170 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=MS
+W=16
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 320 -330 0 0 {name=ls4 lab=sp}
+C {lab_pin.sym} 280 -300 0 0 {name=ls5 lab=settle_n}
+C {lab_pin.sym} 320 -270 0 0 {name=ls6 lab=sn}
+C {lab_pin.sym} 320 -300 0 0 {name=ls7 lab=vb}
+T {settle switch between matched halves, its n-well on vb so that it sits at its own source level; W=16 keeps R_on near 1.5 kOhm at slow_cold} 340 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 550 -300 0 0 {name=RSN W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 550 -330 0 0 {name=ls8 lab=yn}
+C {lab_pin.sym} 550 -270 0 0 {name=ls9 lab=sn}
+C {lab_pin.sym} 530 -300 0 0 {name=ls10 lab=vss}

@@ -26,6 +26,8 @@ C {iopin.sym} 40 780 0 0 {name=p19 lab=sel_n5 sim_pinnumber=19}
 C {iopin.sym} 40 820 0 0 {name=p20 lab=sel_n6 sim_pinnumber=20}
 C {iopin.sym} 40 860 0 0 {name=p21 lab=sel_n7 sim_pinnumber=21}
 C {iopin.sym} 40 900 0 0 {name=p22 lab=vcn sim_pinnumber=22}
+C {iopin.sym} 40 940 0 0 {name=p23 lab=pd sim_pinnumber=23}
+C {iopin.sym} 40 980 0 0 {name=p24 lab=pd_n sim_pinnumber=24}
 T {Voltage-to-current loop, top of RREF held at vref} 200 95 0 0 0.3 0.3 {}
 C {xschem/dac_amp.sym} 200 200 0 0 {name=AMP}
 C {lab_pin.sym} 200 140 0 0 {name=l1 lab=vdd}

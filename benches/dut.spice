@@ -8,6 +8,11 @@
 
 xdut vdd 0 inp inn outp outn vref gain3 gain2 gain1 gain0 step2 step1 step0 load rst_n pd settle cerastep
 
+* Start the two loops near their operating levels. From 0 V the constant-gm core's cascode gate and the
+* DAC loop's pass gate send Newton's method into gmin and source stepping, which can fail over to a
+* transient operating point. Both nodes sit a nearly fixed drop below vdd at every corner.
+.nodeset v(xdut.xbias.vpc)={vdd-0.91} v(xdut.xdac.vg)={vdd-1.07}
+
 * supply and the system reference
 vsupply vdd 0 {vdd}
 vreference vref 0 1.2

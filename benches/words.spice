@@ -25,8 +25,8 @@ rload load_drive load 1k
 vreset reset_drive 0 {vdd}
 rreset reset_drive rst_n 1k
 
-* power-down and fast settling off
-vpd pd_drive 0 0
+* power-down and fast settling off, as waveforms that a transient can alter
+vpd pd_drive 0 pwl(0 0 1 0)
 rpd pd_drive pd 1k
-vsettle settle_drive 0 0
+vsettle settle_drive 0 pwl(0 0 1 0)
 rsettle settle_drive settle 1k

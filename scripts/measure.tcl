@@ -277,15 +277,11 @@ proc measure::tone_level {tones target} {
     return [dict create tone $worst deviation_pct $deviation]
 }
 
-# Settling of a one-period moving average after a switch; returns the time from the switch
-proc measure::settle {times values switch period tolerance} {
+# One-period moving average of a record, empty where the window reaches before its start
+proc measure::moving_average {times values period} {
     set count [llength $times]
     if {$count < 3 || $count != [llength $values]} {
         error "a settling record needs matching time and value columns"
-    }
-    set end [lindex $times end]
-    if {$switch < [lindex $times 0] + $period || $switch + 2.0 * $period > $end} {
-        error "the switch at $switch s leaves less than a period on either side of the record"
     }
 
     # Integrate so that any window average is a difference
@@ -310,6 +306,15 @@ proc measure::settle {times values switch period tolerance} {
         set earlier [interpolate $times $integral index $back]
         lappend averages [expr {($area - $earlier) / $period}]
     }
+    return $averages
+}
+
+# Settling of a one-period moving average after a switch; returns the time from the switch
+proc measure::settle {times values switch period tolerance} {
+    set averages [moving_average $times $values $period]
+    if {$switch < [lindex $times 0] + $period || $switch + 2.0 * $period > [lindex $times end]} {
+        error "the switch at $switch s leaves less than a period on either side of the record"
+    }
 
     # Take the final value from the last period, then find the last time outside the band
     set final [lindex $averages end]
@@ -323,6 +328,79 @@ proc measure::settle {times values switch period tolerance} {
         }
     }
     return [dict create settle [expr {$outside - $switch}] final $final]
+}
+
+# Step in the one-period average across a release: the period after it against the period before it
+proc measure::capture {times values release period} {
+    set averages [moving_average $times $values $period]
+    if {$release < [lindex $times 0] + $period || $release + 2.0 * $period > [lindex $times end]} {
+        error "the release at $release s leaves less than a period on either side of the record"
+    }
+    set defined_times {}
+    set defined {}
+    foreach t $times average $averages {
+        if {$average ne {}} {
+            lappend defined_times $t
+            lappend defined $average
+        }
+    }
+    set index 0
+    set before [interpolate $defined_times $defined index $release]
+    set after [interpolate $defined_times $defined index [expr {$release + $period}]]
+    return [expr {abs($after - $before)}]
+}
+
+# Amplitude of a tone riding on a level and a ramp: least squares on 1, t, sin and cos over the window
+proc measure::tone_fit {times values start span frequency points} {
+    set pi [expr {acos(-1.0)}]
+    set step [expr {$span / ($points - 1)}]
+    set index 0
+    for {set row 0} {$row < 4} {incr row} {
+        for {set column 0} {$column < 5} {incr column} {
+            set normal($row,$column) 0.0
+        }
+    }
+    for {set k 0} {$k < $points} {incr k} {
+        set t [expr {$start + $k * $step}]
+        set value [interpolate $times $values index $t]
+        set phase [expr {2.0 * $pi * $frequency * ($t - $start)}]
+        set basis [list 1.0 [expr {($t - $start) / $span}] [expr {sin($phase)}] [expr {cos($phase)}] $value]
+        for {set row 0} {$row < 4} {incr row} {
+            for {set column 0} {$column < 5} {incr column} {
+                set normal($row,$column) [expr {$normal($row,$column) + [lindex $basis $row] * [lindex $basis $column]}]
+            }
+        }
+    }
+
+    # Solve the normal equations by elimination with partial pivoting
+    for {set pivot 0} {$pivot < 4} {incr pivot} {
+        set best $pivot
+        for {set row [expr {$pivot + 1}]} {$row < 4} {incr row} {
+            if {abs($normal($row,$pivot)) > abs($normal($best,$pivot))} {
+                set best $row
+            }
+        }
+        if {abs($normal($best,$pivot)) < 1e-12} {
+            error "the tone fit is singular; the window needs more points or a longer span"
+        }
+        for {set column 0} {$column < 5} {incr column} {
+            set swap $normal($pivot,$column)
+            set normal($pivot,$column) $normal($best,$column)
+            set normal($best,$column) $swap
+        }
+        for {set row 0} {$row < 4} {incr row} {
+            if {$row == $pivot} {
+                continue
+            }
+            set factor [expr {$normal($row,$pivot) / $normal($pivot,$pivot)}]
+            for {set column $pivot} {$column < 5} {incr column} {
+                set normal($row,$column) [expr {$normal($row,$column) - $factor * $normal($pivot,$column)}]
+            }
+        }
+    }
+    set sine [expr {$normal(2,4) / $normal(2,2)}]
+    set cosine [expr {$normal(3,4) / $normal(3,3)}]
+    return [expr {hypot($sine, $cosine)}]
 }
 
 # Largest distance from the final value after a switch

@@ -1,0 +1,44 @@
+Cerastep fast settling after a gain change, input common mode at vcm
+
+.include $ROOT/benches/dut.spice
+
+.param code=0 word=7 vcm_in={vdd-0.8} tone_a=0.15m tone_f1=1meg tone_f2=1meg
+.param code_from=0 code_to=15 release=5u hold=3u switch={release-hold}
+
+.include $ROOT/benches/word_change.spice
+
+* settle raised with the word change and released after the hold
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
+vsettle settle_drive 0 pwl(0 0 {switch} 0 {switch+1n} {vdd} {release} {vdd} {release+1n} 0)
+rsettle settle_drive settle 1k
+
+.control
+set wr_singlescale
+shell rm -f settle_*.txt
+
+* Release on a rising zero crossing of the input tone (phase 0, 5 us) and on its peak (phase 1, 5.25 us)
+foreach change 0 1
+  if $change = 0
+    alterparam code_from = 0
+    alterparam code_to = 15
+  else
+    alterparam code_from = 7
+    alterparam code_to = 8
+  end
+  foreach phase 0 1
+    if $phase = 0
+      alterparam release = 5u
+    else
+      alterparam release = 5.25u
+    end
+    reset
+    tran 20n 14u 0 20n
+    let output = v(outp) - v(outn)
+    let control_n = v(xdut.vcn)
+    wrdata settle_{$change}_{$phase}.txt output control_n
+    destroy all
+  end
+end
+.endc
+.end

@@ -1,0 +1,63 @@
+# Settling and capture figures after settle is released
+
+source [file join [file dirname [info script]] measure.tcl]
+
+# Each record holds time and differential output, and its name ends in _0 (released on a zero crossing
+# of the input tone) or _1 (released on its peak)
+set usage "usage: tclsh scripts/release_figures.tcl NAME PERIOD TOLERANCE ZERO_RELEASE PEAK_RELEASE RECORD ?RECORD ...?"
+if {[llength $argv] < 6} {
+    puts stderr $usage
+    exit 2
+}
+lassign $argv name period tolerance zero_release peak_release
+set records [lrange $argv 5 end]
+foreach value [list $period $tolerance $zero_release $peak_release] {
+    if {![measure::is_number $value] || $value <= 0} {
+        puts stderr "release_figures: '$value' is not a positive number\n$usage"
+        exit 2
+    }
+}
+if {[info exists env(SIGNOFF_DIR)]} {
+    set records [lmap record $records {
+        expr {[file pathtype $record] eq "relative" ? [file join $env(SIGNOFF_DIR) $record] : $record}
+    }]
+}
+
+if {[catch {
+    set zero {}
+    set peak {}
+    set capture {}
+    foreach record $records {
+        if {![regexp {_([01])\.txt$} $record -> phase]} {
+            error "$record does not say its release phase (_0.txt or _1.txt)"
+        }
+        set times {}
+        set output {}
+        foreach row [measure::read_rows $record 2] {
+            lappend times [lindex $row 0]
+            lappend output [lindex $row 1]
+        }
+
+        # Level from the release on, and the step a release on the peak leaves behind
+        set release [expr {$phase ? $peak_release : $zero_release}]
+        set settle [expr {1e6 * [dict get [measure::settle $times $output $release $period $tolerance] settle]}]
+        set step [expr {1e3 * [measure::capture $times $output $release $period]}]
+        puts [format "%s: released on the %s, level settles in %.3f us, step %.3f mV" \
+            [file tail $record] [expr {$phase ? "peak" : "zero crossing"}] $settle $step]
+        if {$phase} {
+            lappend peak $settle
+            lappend capture $step
+        } else {
+            lappend zero $settle
+        }
+    }
+    if {![llength $zero] || ![llength $peak]} {
+        error "the records need both a zero-crossing and a peak release"
+    }
+    puts [format "%s_us = %.3f" $name [tcl::mathfunc::max {*}$zero]]
+    puts [format "%s_peak_us = %.3f" $name [tcl::mathfunc::max {*}$peak]]
+    puts [format "%s_capture_mv = %.3f" $name [tcl::mathfunc::max {*}$capture]]
+} message]} {
+    puts stderr "release_figures: $message"
+    exit 1
+}

@@ -20,7 +20,8 @@ foreach corner $::env(CORNERS) {
 read_db [file join $::env(RESULTS_DIR) 6_final.odb]
 read_sdc $::env(SDC_FILE)
 read_spef [file join $::env(RESULTS_DIR) 6_final.spef]
-set_propagated_clock [all_clocks]
+# Propagate load alone, because the mode pins' clock is virtual
+set_propagated_clock [get_clocks load]
 
 # Refuse unconstrained ports and endpoints
 set constraints [file join $::env(REPORTS_DIR) cerastep_constraints.rpt]

@@ -13,10 +13,16 @@ module cerastep_model #(
     input  logic [2:0] step,
     input  logic       load,
     input  logic       rst_n,
+    input  logic       pd,
+    input  logic       settle,
     output logic [3:0] en,
     output logic [3:0] en_n,
     output logic [7:0] sel,
     output logic [7:0] sel_n,
+    output logic       pd_out,
+    output logic       pd_out_n,
+    output logic       settle_out,
+    output logic       settle_out_n,
     output real        gain_db
 );
 
@@ -24,14 +30,20 @@ module cerastep_model #(
 
     // Word latches and decoder
     cerastep_ctrl ctrl (
-        .gain  (gain),
-        .step  (step),
-        .load  (load),
-        .rst_n (rst_n),
-        .en    (en),
-        .en_n  (en_n),
-        .sel   (sel),
-        .sel_n (sel_n)
+        .gain         (gain),
+        .step         (step),
+        .load         (load),
+        .rst_n        (rst_n),
+        .pd           (pd),
+        .settle       (settle),
+        .en           (en),
+        .en_n         (en_n),
+        .sel          (sel),
+        .sel_n        (sel_n),
+        .pd_out       (pd_out),
+        .pd_out_n     (pd_out_n),
+        .settle_out   (settle_out),
+        .settle_out_n (settle_out_n)
     );
 
     // Parameter file keys, the per-word ones eight apart
@@ -65,8 +77,12 @@ module cerastep_model #(
     localparam int BUFFER_CURRENT    = 55;
     localparam int GROUND_OHM        = 56;
     localparam int OUT_CM            = 57;
-    localparam int CORNER            = 58;
-    localparam int KEYS              = 59;
+    localparam int COUPLE4_SETTLE    = 58;
+    localparam int COUPLE2_SETTLE    = 59;
+    localparam int COUPLE1_SETTLE    = 60;
+    localparam int OUT_COUPLE_SETTLE = 61;
+    localparam int CORNER            = 62;
+    localparam int KEYS              = 63;
 
     real   value [0:KEYS-1];
     bit    seen [0:KEYS-1];
@@ -106,6 +122,10 @@ module cerastep_model #(
             BUFFER_CURRENT:    return "buffer_current_a";
             GROUND_OHM:        return "ground_ohm";
             OUT_CM:            return "out_cm_v";
+            COUPLE4_SETTLE:    return "couple4_settle_ratio";
+            COUPLE2_SETTLE:    return "couple2_settle_ratio";
+            COUPLE1_SETTLE:    return "couple1_settle_ratio";
+            OUT_COUPLE_SETTLE: return "out_couple_settle_ratio";
             default:           return "corner";
         endcase
     endfunction
@@ -154,6 +174,8 @@ module cerastep_model #(
                 if ($sscanf(text, "%f%s", number, extra) != 1 || number != number
                         || number > 1e300 || number < -1e300)
                     $fatal(1, "cerastep_model: %s line %0d: %s is not a number", path, number_line, text);
+                if (index >= COUPLE4_SETTLE && index <= OUT_COUPLE_SETTLE && !(number > 0.0))
+                    $fatal(1, "cerastep_model: %s line %0d: settle ratio %s is not positive", path, number_line, text);
                 value[index] = number;
             end
         end
@@ -194,8 +216,32 @@ module cerastep_model #(
         return (section < 3) ? COUPLE4 : (section == 3) ? COUPLE2 : COUPLE1;
     endfunction
 
-    function automatic int corner_key(input int section);
-        return (section < 3) ? COUPLE4_CORNER : (section == 3) ? COUPLE2_CORNER : COUPLE1_CORNER;
+    // Mode pins as the analog blocks see them, unknown when either is X or Z
+    function automatic bit modes_known();
+        return (pd_out === 1'b0 || pd_out === 1'b1) && (settle_out === 1'b0 || settle_out === 1'b1);
+    endfunction
+
+    function automatic bit powered_down();
+        return pd_out === 1'b1;
+    endfunction
+
+    // Corner of coupling 0..4 (section inputs) or 5 (out_couple), raised while settle is high
+    function automatic real coupling_corner_hz(input int coupling);
+        int corner, ratio;
+        if (coupling < 3) begin
+            corner = COUPLE4_CORNER;
+            ratio = COUPLE4_SETTLE;
+        end else if (coupling == 3) begin
+            corner = COUPLE2_CORNER;
+            ratio = COUPLE2_SETTLE;
+        end else if (coupling == 4) begin
+            corner = COUPLE1_CORNER;
+            ratio = COUPLE1_SETTLE;
+        end else begin
+            corner = OUT_COUPLE_CORNER;
+            ratio = OUT_COUPLE_SETTLE;
+        end
+        return (settle_out === 1'b1) ? value[corner] * value[ratio] : value[corner];
     endfunction
 
     function automatic bit section_enabled(input int section);
@@ -271,14 +317,14 @@ module cerastep_model #(
         real level;
 
         word = tap();
-        if (!loaded || word < 0)
+        if (!loaded || word < 0 || !modes_known() || powered_down())
             return -200.0;
-        level = value[OUT_COUPLE] + high_pass_db(freq_hz, value[OUT_COUPLE_CORNER])
+        level = value[OUT_COUPLE] + high_pass_db(freq_hz, coupling_corner_hz(5))
               + buffer_gain_db() + low_pass_db(freq_hz, value[BUFFER_POLE]);
         for (int section = 0; section < 5; section++) begin
             if (section_enabled(section))
                 level += value[couple_key(section)]
-                       + high_pass_db(freq_hz, value[corner_key(section)])
+                       + high_pass_db(freq_hz, coupling_corner_hz(section))
                        + section_cells(section) * (cell_db(word) + low_pass_db(freq_hz, value[CELL_POLE + word]))
                        + value[MUX_ON];
             else
@@ -327,17 +373,18 @@ module cerastep_model #(
         real gain_linear, share;
 
         word = tap();
-        state_valid = loaded && word >= 0;
+        state_valid = loaded && word >= 0 && modes_known();
         if (!state_valid) begin
             gain_db = -200.0;
             return;
         end
         for (int section = 0; section < 6; section++) begin
-            int key, corner;
+            int key;
+            real corner_hz;
             key = (section < 5) ? couple_key(section) : OUT_COUPLE;
-            corner = (section < 5) ? corner_key(section) : OUT_COUPLE_CORNER;
-            couple_a[section] = decay(value[corner]);
-            couple_k[section] = linear(value[key]) * ramp(value[corner]);
+            corner_hz = coupling_corner_hz(section);
+            couple_a[section] = decay(corner_hz);
+            couple_k[section] = linear(value[key]) * ramp(corner_hz);
         end
         for (int section = 0; section < 5; section++) begin
             stage_first[section] = section_first(section);
@@ -408,6 +455,10 @@ module cerastep_model #(
             #(STEP_NS);
             if (state_valid) begin
                 advance();
+
+                // Hold the outputs at their common mode in power-down, with the buffer discharged
+                if (powered_down())
+                    buffer_out = 0.0;
                 outp = value[OUT_CM] + buffer_out / 2.0;
                 outn = value[OUT_CM] - buffer_out / 2.0;
             end else begin
@@ -417,11 +468,12 @@ module cerastep_model #(
         end
     end
 
-    // Follow the latched words, and flag selects that are not one-hot once per occurrence. The
-    // check waits 1 ps after each change so that the decoder's zero-width glitches pass unflagged.
+    // Follow the latched words and the mode pins, and flag selects that are not one-hot once per
+    // occurrence. The check waits 1 ps after each change so that the decoder's zero-width glitches
+    // pass unflagged.
     bit flagged = 0;
     always begin
-        @(en or sel);
+        @(en or sel or pd_out or settle_out);
         #0.001;
         if (loaded) begin
             if (tap() < 0) begin

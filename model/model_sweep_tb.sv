@@ -16,13 +16,18 @@ module model_sweep_tb;
     logic [2:0] step = 3'd0;
     logic       load = 1'b0;
     logic       rst_n = 1'b0;
+    logic       pd = 1'b0;
+    logic       settle = 1'b0;
     logic [3:0] en, en_n;
     logic [7:0] sel, sel_n;
+    logic       pd_out, pd_out_n, settle_out, settle_out_n;
 
     cerastep_model #(.STEP_NS(STEP_NS)) dut (
         .inp(inp), .inn(inn), .outp(outp), .outn(outn),
-        .gain(gain), .step(step), .load(load), .rst_n(rst_n),
-        .en(en), .en_n(en_n), .sel(sel), .sel_n(sel_n), .gain_db(gain_db)
+        .gain(gain), .step(step), .load(load), .rst_n(rst_n), .pd(pd), .settle(settle),
+        .en(en), .en_n(en_n), .sel(sel), .sel_n(sel_n),
+        .pd_out(pd_out), .pd_out_n(pd_out_n), .settle_out(settle_out), .settle_out_n(settle_out_n),
+        .gain_db(gain_db)
     );
 
     localparam real PI = 3.14159265358979323846;

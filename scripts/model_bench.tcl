@@ -146,6 +146,31 @@ proc model::fit_high_pass {low_hz low_db high_hz high_db} {
     return [list [expr {$high_db + 10.0 * log10(1.0 + ($corner / $high_hz) ** 2)}] $corner]
 }
 
+# Gain and corner of one coupling, averaged over the step words, which move the first cell's
+# input capacitance; returns {gain_db corner_hz}
+proc model::coupling_fit {rows label path} {
+    variable probe_hz
+    variable corner_probe_hz
+    set table [word_rows $rows $label 2 $path]
+    set gain_sum 0.0
+    set corner_sum 0.0
+    for {set word 0} {$word < 8} {incr word} {
+        lassign [dict get $table $word] low_db high_db
+        lassign [fit_high_pass $corner_probe_hz $low_db $probe_hz $high_db] gain_db corner_hz
+        set gain_sum [expr {$gain_sum + $gain_db}]
+        set corner_sum [expr {$corner_sum + $corner_hz}]
+    }
+    return [list [expr {$gain_sum / 8}] [expr {$corner_sum / 8}]]
+}
+
+# Factor by which the settle switch raises a coupling's corner
+proc model::settle_ratio {label plain_hz settled_hz} {
+    if {$settled_hz <= $plain_hz} {
+        error "settle did not raise the corner of $label ($plain_hz Hz open, $settled_hz Hz closed)"
+    }
+    return [expr {$settled_hz / $plain_hz}]
+}
+
 # Differential source resistance from the gain open and into a differential test resistor
 proc model::source_ohm {test_ohm open_db loaded_db} {
     if {$loaded_db >= $open_db} {
@@ -158,7 +183,6 @@ proc model::source_ohm {test_ohm open_db loaded_db} {
 proc model::block_parameters {directory substitutions} {
     variable probe_hz
     variable pole_probe_hz
-    variable corner_probe_hz
 
     # Measure the cells at every step word, and with their ground lifted
     set path [file join $directory model_cell.txt]
@@ -189,22 +213,18 @@ proc model::block_parameters {directory substitutions} {
         dict set parameters mux_${state}_ohm [source_ohm $test_ohm $open_db [lindex [row $rows mux_${state}_loaded 1 $path] 0]]
     }
 
-    # Measure the couplings into their first cells, averaged over the step words, which move
-    # the first cell's input capacitance
+    # Measure the couplings into their first cells, settle open and closed
     set path [file join $directory model_couple.txt]
     set rows [labelled_rows [run_spice model_couple $directory $substitutions model_couple.txt] $path]
     foreach label {couple4 couple2 couple1 out_couple} {
-        set table [word_rows $rows $label 2 $path]
-        set gain_sum 0.0
-        set corner_sum 0.0
-        for {set word 0} {$word < 8} {incr word} {
-            lassign [dict get $table $word] low_db high_db
-            lassign [fit_high_pass $corner_probe_hz $low_db $probe_hz $high_db] gain_db corner_hz
-            set gain_sum [expr {$gain_sum + $gain_db}]
-            set corner_sum [expr {$corner_sum + $corner_hz}]
-        }
-        dict set parameters ${label}_db [expr {$gain_sum / 8}]
-        dict set parameters ${label}_corner_hz [expr {$corner_sum / 8}]
+        lassign [coupling_fit $rows $label $path] gain_db corner_hz
+        dict set parameters ${label}_db $gain_db
+        dict set parameters ${label}_corner_hz $corner_hz
+        lassign [coupling_fit $rows ${label}_settle $path] settled_db settled_hz
+        set ratio [settle_ratio $label $corner_hz $settled_hz]
+        dict set parameters ${label}_settle_ratio $ratio
+        puts [format "model: %s corner %.4g Hz, %.4g Hz with settle high (ratio %.2f)" \
+                  $label $corner_hz $settled_hz $ratio]
     }
     foreach label {couple4_load_on couple2_load_on couple1_load_on out_couple_load} {
         set table [word_rows $rows $label 1 $path]

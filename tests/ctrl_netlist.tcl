@@ -50,27 +50,38 @@ if {[join [regexp -all -inline {\S+} $header]] eq [join $ports]} {
     puts "FAIL ports: expected .subckt cerastep_ctrl [join $ports], found '$header'"
 }
 
-# Word sequence: gain, step, load, rst_n, then the gain and step the outputs must show
+# Word sequence: gain, step, load, rst_n, pd, settle, then the latched gain and step
 # The inputs never change in the phase where load falls, so no check depends on a hold race.
 set sequence {
-    {5 2 0 0   0 0 "reset clears the latches"}
-    {5 2 0 1   0 0 "reset released with load low"}
-    {15 7 1 1  15 7 "load passes gain 15 step 7"}
-    {15 7 0 1  15 7 "load low"}
-    {8 3 0 1   15 7 "load low holds 15/7 while the inputs change"}
-    {8 3 1 1   8 3 "load passes gain 8 step 3"}
-    {6 5 1 1   6 5 "transparent while load is high"}
-    {6 5 0 1   6 5 "load low"}
-    {9 1 0 1   6 5 "load low holds 6/5"}
-    {9 1 0 0   0 0 "reset clears with load low"}
-    {9 1 1 0   0 0 "reset wins over load"}
-    {1 0 1 1   1 0 "load passes gain 1 step 0"}
-    {2 1 1 1   2 1 "step 1"}
-    {4 2 1 1   4 2 "step 2"}
-    {3 4 1 1   3 4 "step 4"}
-    {12 6 1 1  12 6 "step 6"}
-    {12 6 0 1  12 6 "load low"}
-    {10 7 0 1  12 6 "load low holds 12/6"}
+    {5 2 0 0 0 0    0 0 "reset clears the latches"}
+    {5 2 0 1 0 0    0 0 "reset released with load low"}
+    {15 7 1 1 0 0   15 7 "load passes gain 15 step 7"}
+    {15 7 0 1 0 0   15 7 "load low"}
+    {8 3 0 1 0 0    15 7 "load low holds 15/7 while the inputs change"}
+    {8 3 1 1 0 0    8 3 "load passes gain 8 step 3"}
+    {6 5 1 1 0 0    6 5 "transparent while load is high"}
+    {6 5 0 1 0 0    6 5 "load low"}
+    {9 1 0 1 0 0    6 5 "load low holds 6/5"}
+    {9 1 0 0 0 0    0 0 "reset clears with load low"}
+    {9 1 1 0 0 0    0 0 "reset wins over load"}
+    {1 0 1 1 0 0    1 0 "load passes gain 1 step 0"}
+    {2 1 1 1 0 0    2 1 "step 1"}
+    {4 2 1 1 0 0    4 2 "step 2"}
+    {3 4 1 1 0 0    3 4 "step 4"}
+    {12 6 1 1 0 0   12 6 "step 6"}
+    {12 6 0 1 0 0   12 6 "load low"}
+    {10 7 0 1 0 0   12 6 "load low holds 12/6"}
+    {10 7 0 1 1 0   12 6 "pd clears the enables and keeps the selects"}
+    {3 1 0 1 1 0    12 6 "pd holds 12/6 while the inputs change"}
+    {3 1 0 1 1 1    12 6 "settle raised in power-down"}
+    {3 1 0 1 0 1    12 6 "pd falls and gain 12 returns"}
+    {3 1 0 1 0 0    12 6 "settle released"}
+    {5 3 1 1 0 1    5 3 "load passes gain 5 step 3 with settle high"}
+    {5 3 0 1 0 1    5 3 "load low with settle high"}
+    {5 3 0 1 1 1    5 3 "pd and settle high"}
+    {5 3 0 0 1 1    0 0 "reset clears in power-down"}
+    {5 3 0 1 1 0    0 0 "reset released in power-down"}
+    {5 3 0 1 0 0    0 0 "wake-up after the reset"}
 }
 
 # Build piecewise-linear sources, each input through 1 kOhm with 1 ns edges
@@ -84,7 +95,7 @@ foreach index {3 2 1 0} {
 foreach index {2 1 0} {
     lappend inputs step$index [list step $index]
 }
-lappend inputs load {load 0} rst_n {rst_n 0}
+lappend inputs load {load 0} rst_n {rst_n 0} pd {pd 0} settle {settle 0}
 
 set sources {}
 foreach {node field} $inputs {
@@ -92,7 +103,7 @@ foreach {node field} $inputs {
     set points {}
     set level ""
     set time 0.0
-    set position [lsearch {gain step load rst_n} $kind]
+    set position [lsearch {gain step load rst_n pd settle} $kind]
     foreach row $sequence {
         set value [lindex $row $position]
         set new [expr {$kind in {gain step} ? [bit $value $index] * $vdd : $value * $vdd}]
@@ -116,11 +127,14 @@ foreach index {3 2 1 0} {
 for {set index 7} {$index >= 0} {incr index -1} {
     lappend outputs sel$index sel_n$index
 }
-proc expected {output gain step} {
+lappend outputs pd_out pd_out_n settle_out settle_out_n
+proc expected {output gain step pd settle} {
     if {[regexp {^en(_n)?([0-9])$} $output -> inverted index]} {
-        set level [bit $gain $index]
+        set level [expr {[bit $gain $index] && !$pd}]
     } elseif {[regexp {^sel(_n)?([0-9])$} $output -> inverted index]} {
         set level [expr {$step == $index}]
+    } elseif {[regexp {^(pd|settle)_out(_n)?$} $output -> mode inverted]} {
+        set level [set $mode]
     }
     expr {$inverted eq "" ? $level : 1 - $level}
 }
@@ -174,10 +188,10 @@ foreach {all check output value} [regexp -all -inline -line {^p([0-9]+)_(\w+)\s*
 # Compare every output with its rail
 set check 0
 foreach row $sequence {
-    lassign $row gain_in step_in load rst_n gain step label
+    lassign $row gain_in step_in load rst_n pd settle gain step label
     set wrong {}
     foreach output $outputs {
-        set level [expected $output $gain $step]
+        set level [expected $output $gain $step $pd $settle]
         if {![info exists measured($check,$output)] || ![string is double -strict $measured($check,$output)]} {
             lappend wrong "$output not measured"
             continue
@@ -189,10 +203,10 @@ foreach row $sequence {
     }
     if {[llength $wrong]} {
         incr failed
-        puts "FAIL phase $check: $label (gain $gain step $step): [join $wrong {; }]"
+        puts "FAIL phase $check: $label (gain $gain step $step pd $pd settle $settle): [join $wrong {; }]"
     } else {
         incr passed
-        puts "ok   phase $check: $label (gain $gain step $step)"
+        puts "ok   phase $check: $label (gain $gain step $step pd $pd settle $settle)"
     }
     incr check
 }

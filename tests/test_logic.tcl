@@ -22,10 +22,10 @@ proc refuses {script} {
 
 # Read the known slack report
 set slacks [flow::parse_slacks [case flow_slack_known.rpt]]
-check "setup slack of the known report" {[near [flow::worst_slack $slacks max] 9.3968]}
-check "hold slack of the known report" {[near [flow::worst_slack $slacks min] 0.2714]}
-check "slow setup is its worst group" {[near [dict get $slacks slow max] 9.6011]}
-check "fast hold is its worst group" {[near [dict get $slacks fast min] 0.2714]}
+check "setup slack of the known report" {[near [flow::worst_slack $slacks max] 9.3879]}
+check "hold slack of the known report" {[near [flow::worst_slack $slacks min] 0.2701]}
+check "slow setup is its worst group" {[near [dict get $slacks slow max] 9.5814]}
+check "fast hold is its worst group" {[near [dict get $slacks fast min] 0.2701]}
 check "no antenna violation in the known report" {[flow::parse_antennas [case flow_slack_known.rpt]] == 0}
 check "constraints of the known report are clean" {![refuses {flow::parse_constraints [case flow_slack_known.rpt]}]}
 
@@ -37,6 +37,10 @@ set slacks [flow::parse_slacks [case flow_slack_fast_worse.rpt]]
 check "fast corner worse, listed last: setup" {[near [flow::worst_slack $slacks max] 7.5]}
 check "negative hold slack keeps its sign" {[near [flow::worst_slack $slacks min] -0.0625]}
 check "antenna count is read" {[flow::parse_antennas [case flow_slack_fast_worse.rpt]] == 2}
+
+set slacks [flow::parse_slacks [case flow_slack_mode_worse.rpt]]
+check "mode pins worse than the words: setup" {[near [flow::worst_slack $slacks max] 2.5]}
+check "mode pins worse than the words: hold" {[near [flow::worst_slack $slacks min] 0.125]}
 
 # Refuse broken slack reports
 check "missing slack report fails" {[refuses {flow::read_text [file join $cases flow_slack_absent.rpt]}]}
@@ -54,7 +58,7 @@ check "router log without a count fails" {[refuses {flow::parse_drc [case flow_d
 
 # Read model testbench logs
 set bench [logic::parse_bench [case logic_bench_pass.log]]
-check "passing testbench" {[dict get $bench failures] == 0 && [dict get $bench checks] == 1662}
+check "passing testbench" {[dict get $bench failures] == 0 && [dict get $bench checks] == 3390}
 set bench [logic::parse_bench [case logic_bench_fail.log]]
 check "two failed checks" {[dict get $bench failures] == 2}
 check "log without failure count fails" {[refuses {logic::parse_bench [case logic_bench_no_count.log]}]}
@@ -65,7 +69,7 @@ check "reset log is no testbench log" {[refuses {logic::parse_bench [case logic_
 set reset [logic::parse_reset [case logic_reset_pass.log]]
 check "clean reset" {[dict get $reset unknowns] == 0 && [dict get $reset failures] == 0}
 set reset [logic::parse_reset [case logic_reset_unknown.log]]
-check "unknown outputs are counted" {[dict get $reset unknowns] == 26 && [dict get $reset failures] == 2}
+check "unknown outputs are counted" {[dict get $reset unknowns] == 31 && [dict get $reset failures] == 7}
 check "reset log without unknowns fails" {[refuses {logic::parse_reset [case logic_reset_no_count.log]}]}
 check "testbench log is no reset log" {[refuses {logic::parse_reset [case logic_bench_pass.log]}]}
 

@@ -57,6 +57,20 @@ check "high-pass fit gives -0.5 dB" {[near $gain -0.5 1e-9]}
 check "high-pass fit gives 30 kHz" {[near $corner 3e4 1e-3]}
 fails "a rising low-pass fails" {model::fit_low_pass 1e6 2.0 50e6 2.1} {no low-pass}
 
+# Settle ratio of couple4 from -0.5 dB with corners of 29 and 31 kHz open, 580 and 620 kHz closed
+set path [file join $cases model_couple_settle.txt]
+set rows [model::labelled_rows [model::read_text $path] $path]
+lassign [model::coupling_fit $rows couple4 $path] gain plain
+lassign [model::coupling_fit $rows couple4_settle $path] settled_gain settled
+check "open coupling fits -0.5 dB and 30 kHz" {[near $gain -0.5 1e-4] && [near $plain 3e4 1]}
+check "closed coupling fits 600 kHz" {[near $settled_gain -0.5 1e-4] && [near $settled 6e5 20]}
+check "settle raises the corner 20 times" {[near [model::settle_ratio couple4 $plain $settled] 20.0 1e-3]}
+fails "a corner that settle lowers fails" {model::settle_ratio couple4 $settled $plain} {did not raise the corner of couple4}
+set path [file join $cases model_couple_settle_missing.txt]
+fails "a missing settle line fails" {
+    model::coupling_fit [model::labelled_rows [model::read_text $path] $path] couple4_settle $path
+} {no couple4_settle line for step word 3}
+
 # Worst gap, with the model low at the worst point and then high, in both orders
 set transistor [model::read_gains [file join $cases model_gains_transistor.txt] {0 7}]
 set low [model::read_gains [file join $cases model_gains_worst_low.txt] {0 1 2 3 4 5 6 7}]
@@ -110,6 +124,9 @@ if {[catch {exec iverilog -g2012 -o $binary [file join $root model cerastep_mode
         model_params_garbled.txt  {0.0.1 is not a number}
         model_params_unknown.txt  {unknown key mux_gain_db}
         model_params_repeated.txt {key cell_gain_db_4 repeated}
+        model_params_settle_missing.txt  {has no key couple1_settle_ratio}
+        model_params_settle_garbled.txt  {2S is not a number}
+        model_params_settle_negative.txt {settle ratio -40 is not positive}
     } {
         set status [catch {exec vvp -n $binary +params=[file join $cases $name] +sweep=[file join $work bad.txt]} message]
         check "$name ends the run with \$fatal" {$status && [string match *FATAL* $message] && [regexp -- $pattern $message]}

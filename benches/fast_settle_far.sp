@@ -35,7 +35,7 @@ foreach common 0 1
         alterparam release = 5.25u
       end
       reset
-      tran 20n 62u 0 20n
+      tran 20n 52u 0 20n
       let output = v(outp) - v(outn)
       let control_n = v(xdut.vcn)
       wrdata far_{$common}_{$change}_{$phase}.txt output control_n

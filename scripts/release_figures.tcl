@@ -56,7 +56,7 @@ if {[catch {
     }
     puts [format "%s_us = %.3f" $name [tcl::mathfunc::max {*}$zero]]
     puts [format "%s_peak_us = %.3f" $name [tcl::mathfunc::max {*}$peak]]
-    puts [format "%s_capture_mv = %.3f" $name [tcl::mathfunc::max {*}$capture]]
+    puts [format "capture_mv = %.3f" [tcl::mathfunc::max {*}$capture]]
 } message]} {
     puts stderr "release_figures: $message"
     exit 1

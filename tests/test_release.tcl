@@ -75,15 +75,15 @@ check "release script runs on one record of each phase" {$status == 0}
 check "a 0.2 us decay from 100 mV settles to 5 mV within a period of 0.6 us" {$fast_settle > 0.5 && $fast_settle < 1.7}
 set peak_settle [printed $output settle_peak_us]
 check "the peak record settles in about 2 us ln(6)" {$peak_settle > 3.4 && $peak_settle < 4.8}
-set step [printed $output settle_capture_mv]
+set step [printed $output capture_mv]
 check "the peak record's capture is its first-period mean, near 23.6 mV" {abs($step - 1e3 * 0.03 * 2.0 * (1 - exp(-0.5))) < 0.3}
 
 lassign [run_release $fast $slower $peak $bigger] status output
 set both [printed $output settle_us]
-set step_both [printed $output settle_capture_mv]
+set step_both [printed $output capture_mv]
 lassign [run_release $bigger $peak $slower $fast] status reversed
 check "the slower zero-crossing record is the worst in either order" {$both > $fast_settle + 0.2 && $both == [printed $reversed settle_us]}
-check "the larger capture is the worst in either order" {abs($step_both - 2 * $step) < 1.0 && $step_both == [printed $reversed settle_capture_mv]}
+check "the larger capture is the worst in either order" {abs($step_both - 2 * $step) < 1.0 && $step_both == [printed $reversed capture_mv]}
 
 # Bad input must fail
 lassign [run_release $fast] status output

@@ -10,7 +10,8 @@ SIGNOFF  ?= signoff
 
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-BENCHES  := sweep range mismatch passband two_tone noise power gain_step startup loop step_dac model
+BENCHES  := sweep range mismatch passband two_tone noise power gain_step startup loop step_dac model \
+	pd_current wake_up fast_settle fast_settle_far
 CTRL     := build/ctrl/cerastep_ctrl.spice
 
 MAGIC    ?= magic
@@ -65,6 +66,7 @@ $(CTRL): build/ctrl/cerastep_ctrl.blif scripts/ctrl_spice.tcl
 # Unit tests of the scripts and the logic netlist
 test: build
 	$(TCLSH) tests/test_measure.tcl
+	$(TCLSH) tests/test_release.tcl
 	$(TCLSH) tests/ctrl_netlist.tcl $(CTRL)
 	$(TCLSH) tests/test_model.tcl
 	$(TCLSH) tests/test_logic.tcl

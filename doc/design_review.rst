@@ -200,3 +200,73 @@ below was fixed at its cause, with no limit eased.
        the datasheet will state them with the settling time.
      - gain_step at every corner, 10 mismatch samples at slow_cold (rows gain_step_settle and
        gain_step_settle_corners)
+
+Findings of the review of the modes plan
+----------------------------------------
+
+The plan for power-down and fast settling was read against the circuit as built, looking for
+faults at mode changes and at the limits. Nothing was simulated in that review. Each serious
+finding has a run of the modes work, and the last finding came from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 17
+     - With vbn at vss, RBUF pulls vbuf to vdd, so each follower drives its 10 kOhm load to
+       about vdd - 0.55 V (125 uA a side at tt). dac_amp's output holds its last level on about
+       9 pF, so the pass device, its copies and the string sink keep about 27 uA.
+     - serious
+     - In power-down the top of RBUF is opened and vbuf is pulled to vss, and the pass gate is
+       pulled to vdd. Every path from vdd to vss is opened, not only the tails.
+     - pd_current at every corner with the output loads in place (rows pd_current_typical and
+       pd_current_corners)
+   * - 18
+     - A shunt from each coupling output to vb makes vcm, which one 11 uA replica device
+       drives, absorb the charge of every coupling (106 pF). A 0 to 15 change at an input common
+       mode of 0.3 V lifts vcm by about 0.6 V for several microseconds.
+     - serious
+     - The settle switch sits between yp and yn, between two matched resistor halves, so vb
+       carries no extra charge and the common mode keeps its own time constant. A change that
+       steps the common mode keeps the plain settling time for it.
+     - fast_settle_far at both ends of the input common-mode range (rows fast_settle_far and
+       fast_settle_far_peak, 40 us)
+   * - 19
+     - A 0 to 15 change kicks vcn by up to 160 mV, and vcn recovers with a time constant of up to
+       0.38 us, so 1 us after the change about 8 mV of vcn error is left, several dB of gain.
+     - serious
+     - Settle is held 3 us after a word change and 4 us after pd falls. The benches record vcn.
+     - fast_settle (vcn in its records) and wake_up (wake_vcn_us)
+   * - 20
+     - A shunt holds the input's value when it opens, so a release at the peak of the bench's
+       1 MHz tone leaves a step that decays with the couplings' plain time constant, and a
+       release on a zero crossing hides it.
+     - serious
+     - Each case is released on a zero crossing and on the peak, and the datasheet states the
+       step left by a release at the peak.
+     - fast_settle and fast_settle_far, figure capture_mv
+   * - 21
+     - The residue budget put 30 uV at S8a's coupling output, but 44.4 dB follow it, so the
+       output would see 5 mV from that coupling alone.
+     - moderate
+     - S8a's coupling 9 uV, and the six couplings together 4 mV at the output.
+     - fast_settle over 10 mismatch samples at slow_cold
+   * - 22
+     - A settle resistor of a tenth of the bias resistor puts the raised corner near 640 kHz,
+       under the 1 MHz tone. During settle each coupling's capacitor then carries 57 % of its
+       input tone, 55 degrees from it, so a release on a zero crossing left a 7 mV step at tt
+       that took 7.1 us to fall within 5 mV.
+     - serious
+     - The settle pair is a full differential shunt: two 200 Ohm halves of wide res_high_po
+       and a pMOS of under 0.5 kOhm, so the corner rises about 700 to 2700 times and the
+       capacitor follows its input. What a release leaves is then set by the plain corners: every
+       coupling behind S8a sees its tone start afresh, and each adds a level step of its input
+       tone times the ratio of its corner to 1 MHz. The six together leave about 6 mV, which
+       still takes 1.1 to 1.4 us to fall within 5 mV. The three attempts are kept in
+       attempts/fast_settle.md.
+     - fast_settle (rows fast_settle and fast_settle_corners, 1 us, open)

@@ -262,11 +262,11 @@ finding has a run of the modes work, and the last finding came from those runs.
        input tone, 55 degrees from it, so a release on a zero crossing left a 7 mV step at tt
        that took 7.1 us to fall within 5 mV.
      - serious
-     - The settle pair is a full differential shunt: two 200 Ohm halves of wide res_high_po
-       and a pMOS of under 0.5 kOhm, so the corner rises about 700 to 2700 times and the
-       capacitor follows its input. What a release leaves is then set by the plain corners: every
+     - The settle pair is a full differential shunt: two 1.5 kOhm halves of res_high_po and a
+       pMOS of under 0.5 kOhm, so the corner rises several hundred times and the capacitor
+       follows its input. What a release leaves is then set by the plain corners: every
        coupling behind S8a sees its tone start afresh, and each adds a level step of its input
        tone times the ratio of its corner to 1 MHz. The six together leave about 6 mV, which
-       still takes 1.1 to 1.4 us to fall within 5 mV. The three attempts are kept in
+       still takes 1.3 to 1.5 us to fall within 5 mV. The three attempts are kept in
        attempts/fast_settle.md.
      - fast_settle (rows fast_settle and fast_settle_corners, 1 us, open)

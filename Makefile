@@ -122,3 +122,9 @@ check: test signoff datasheet pending
 
 clean:
 	rm -rf build
+
+# Settle pairs of the couplings in schematic: raised corners at slow_cold, off leakage at fast_hot
+.PHONY: settle-pair
+settle-pair: build
+	$(SIGNOFF) sim benches/design.toml settle_pair --corner slow_cold --schematic --samples 0 --out build/bench/settle_pair_slow_cold
+	$(SIGNOFF) sim benches/design.toml settle_pair --corner fast_hot --schematic --samples 0 --out build/bench/settle_pair_fast_hot

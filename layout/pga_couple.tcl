@@ -12,6 +12,9 @@ namespace eval pga_couple {
     variable cap_order {p p n n n n p p}   ;# common centroid, two boundaries between the sides
     variable res_w 0.35         ;# narrowest res_high_po, least area for the resistance
     variable res_l 220.0        ;# four straight segments a string, 884 kOhm at tt
+    variable settle_l 40.0      ;# RSP and RSN, each half of R_settle = R_coupling / 11
+    variable switch_w 4.0       ;# R_on near 6 kOhm at slow_cold, small against R_settle
+    variable switch_l 0.35
 
     # Routing
     variable bus_width 2.0
@@ -19,6 +22,8 @@ namespace eval pga_couple {
     variable cap_gap 1.2
     variable yn_trim 20.5       ;# yn drop extension below its pin, for the vss capacitance of the longer yp drop
     variable yn_trim_width 7.0
+    variable pair_y 38.5        ;# settle pair centre line, clear of the section's bypass lines
+    variable well_gap 1.2       ;# switch n-well to the pair's substrate ring
 }
 
 # Take heights from the gain cell's row interface
@@ -111,6 +116,87 @@ proc pga_couple::draw {} {
     # Tie the guard ring to vss
     foreach xg [list [expr {$gx1 + 1.0}] [expr {($gx1 + $gx2) / 2}] [expr {$gx2 - 1.0}]] {
         paint_um metal1 [expr {$xg - 0.5}] [lindex $vss_y 0] [expr {$xg + 0.5}] [expr {$gy1 + 0.2}]
+        stack $xg [expr {([lindex $vss_y 0] + [lindex $vss_y 1]) / 2}] metal1 metal2
+    }
+
+    # Place the settle pair under the strings, both halves in one device, the switch at their left ends
+    puts "pga_couple: placing the settle pair"
+    set pair [device sky130::sky130_fd_pr__res_high_po_0p35 w $res_w l $settle_l nx 2 viagl 100 viagr 100]
+    set switch [device sky130::sky130_fd_pr__pfet_01v8_lvt w $switch_w l $switch_l nf 1 topc 0 botc 1 viagl 100]
+    lassign [fixed_box $pair] bx1 by1 bx2 by2
+    set pair_x [expr {$gx2 - 3.0 - ($by2 - $by1)}]
+    place $pair settle_pair $pair_x [expr {$pair_y - ($bx2 - $bx1) / 2}] 90
+    lassign [bounds [lmap r [rects $pair psubdiff] {at_rect settle_pair $r}]] rx1 ry1 rx2 ry2
+
+    # Keep the switch well clear of the pair's substrate ring
+    lassign [fixed_box $switch] sx1 sy1 sx2 sy2
+    lassign [bounds [rects $switch nwell]] - - - wy2
+    set switch_x [expr {$rx1 - $well_gap - ($wy2 - $sy1)}]
+    place $switch settle_switch $switch_x [expr {$pair_y - ($sx2 - $sx1) / 2}] 90
+    set well [bounds [lmap r [rects $switch nwell] {at_rect settle_switch $r}]]
+
+    # Sort the resistor ends and the switch terminals
+    set pair_ends {}
+    foreach r [rects $pair viali] {
+        lassign [at_rect settle_pair $r] x1 y1 x2 y2
+        if {$x2 - $x1 > 1.0 && $x2 - $x1 < 5.0} { lappend pair_ends [list $x1 $y1 $x2 $y2] }
+    }
+    set pair_ends [lsort -real -index 1 [lsort -real -index 0 $pair_ends]]
+    set channel {}
+    set ring {}
+    foreach r [rects $switch viali] {
+        lassign $r x1 y1 x2 y2
+        if {$y2 - $y1 < 1.0} { continue }
+        if {abs($x1 + $x2) / 2 < 0.5} {
+            lappend channel [at_rect settle_switch $r]
+        } else {
+            lappend ring [at_rect settle_switch $r]
+        }
+    }
+    set channel [lsort -real -index 1 $channel]
+    set gate [at_rect settle_switch [lindex [rects $switch polycont] 0]]
+
+    # Join each left end to its switch terminal, sn below and sp above
+    foreach side {0 1} {
+        set ends [lsort -real -index 0 [lrange $pair_ends [expr {2 * $side}] [expr {2 * $side + 1}]]]
+        lassign [lindex $ends 0] ex1 ey1 ex2 ey2
+        lassign [lindex $channel $side] cx1 cy1 cx2 cy2
+        paint_um metal1 [expr {$cx2 - 0.5}] [expr {min($ey1 - 0.03, $cy1 - 0.03)}] \
+            [expr {$ex1 + 1.0}] [expr {max($ey2 + 0.03, $cy2 + 0.03)}]
+        set right_end($side) [lindex $ends 1]
+    }
+
+    # Run the right ends to the output drops on metal 2, yn below and yp above
+    set x_via [expr {$rx2 + 0.7}]
+    foreach {side x} [list 0 $x_yn 1 $x_yp] {
+        lassign $right_end($side) ex1 ey1 ex2 ey2
+        set ym [expr {($ey1 + $ey2) / 2}]
+        set xc [expr {$x + $drop_width / 2}]
+        paint_um metal1 [expr {$ex2 - 0.3}] [expr {$ey1 - 0.03}] $x_via [expr {$ey2 + 0.03}]
+        stack $x_via $ym metal1 metal2
+        paint_um metal2 $x_via [expr {$ym - 0.15}] $xc [expr {$ym + 0.15}]
+        stack $xc $ym metal2 metal4
+    }
+
+    # Take the gate out to the settle_n port at the left edge
+    lassign $gate - contact_y1 contact_x2 contact_y2
+    set gate_y [expr {($contact_y1 + $contact_y2) / 2}]
+    set x_gate [expr {[lindex $well 0] - 0.5}]
+    paint_um metal1 [expr {$x_gate - 0.3}] [expr {$gate_y - 0.15}] [expr {$contact_x2 + 0.03}] [expr {$gate_y + 0.15}]
+    stack $x_gate $gate_y metal1 metal2
+    paint_um metal2 0 [expr {$gate_y - 0.2}] $x_gate [expr {$gate_y + 0.2}]
+    port_um settle_n 7 metal2 0 [expr {$gate_y - 0.2}] 0.3 [expr {$gate_y + 0.2}]
+
+    # Tie the switch well to vb over the pair, and the pair's ring to vss
+    lassign [bounds $ring] - ring_y1
+    set x_tap [expr {$switch_x + ($sy2 - $sy1) / 2}]
+    set y_vb [expr {[lindex $well 3] + 1.2}]
+    paint_um metal1 [expr {$x_tap - 0.3}] $ring_y1 [expr {$x_tap + 0.3}] $y_vb
+    stack $x_tap $y_vb metal1 metal2
+    paint_um metal2 $x_tap [expr {$y_vb - 0.2}] [expr {$x_vb + 0.3}] [expr {$y_vb + 0.2}]
+    paint_um metal2 [expr {$x_vb - 0.3}] [expr {$y_vb - 0.2}] [expr {$x_vb + 0.3}] $vb_lo
+    foreach xg [list [expr {$rx1 + 2.0}] [expr {$rx2 - 2.0}]] {
+        paint_um metal1 [expr {$xg - 0.5}] [lindex $vss_y 0] [expr {$xg + 0.5}] [expr {$ry1 + 0.2}]
         stack $xg [expr {([lindex $vss_y 0] + [lindex $vss_y 1]) / 2}] metal1 metal2
     }
 

@@ -102,7 +102,8 @@ proc draw {} {
             vbn $strap_x $::row_y(vbn) \
             vcm [expr {$couple_width - 0.3}] 49.55 \
             en [expr {$couple_width + 0.2}] $::row_y(en) \
-            en_n [expr {$width - 0.4}] [expr {$::row_y(en) + $::pga_mux::sel_n_offset}]] {
+            en_n [expr {$width - 0.4}] [expr {$::row_y(en) + $::pga_mux::sel_n_offset}] \
+            settle_n 0.1 $::pga_couple::pair_y] {
         label_port $name [incr index] $x $y
     }
 

@@ -87,10 +87,10 @@ C {sky130_fd_pr/res_high_po.sym} 150 -300 0 0 {name=RSP W=0.35 L=80 model=res_hi
 C {lab_pin.sym} 150 -330 0 0 {name=ls1 lab=yp}
 C {lab_pin.sym} 150 -270 0 0 {name=ls2 lab=sp}
 C {lab_pin.sym} 130 -300 0 0 {name=ls3 lab=vss}
-T {settle resistor, two halves of 80 um, R_settle = R_coupling / 11, corner raised 23 times} 170 -350 0 0 0.2 0.2 {}
+T {settle resistor, two halves of 80 um, R_settle = R_coupling / 11; with the switch the corner rises 22 times at slow_cold} 170 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=MS
 W=2
-L=0.35
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -106,7 +106,7 @@ C {lab_pin.sym} 320 -330 0 0 {name=ls4 lab=sp}
 C {lab_pin.sym} 280 -300 0 0 {name=ls5 lab=settle_n}
 C {lab_pin.sym} 320 -270 0 0 {name=ls6 lab=sn}
 C {lab_pin.sym} 320 -300 0 0 {name=ls7 lab=vb}
-T {settle switch between matched halves, its n-well on vb so that it sits at its own source level; gate far below vbuf, W=2 is enough} 340 -350 0 0 0.2 0.2 {}
+T {settle switch between matched halves, its n-well on vb so that it sits at its own source level; L=0.5 because the gate clears vbuf by only 0.43 V at fast_hot, where L=0.35 leaked 0.66 nA; W=2 is enough with the gate far below vbuf when on} 340 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 550 -300 0 0 {name=RSN W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 550 -330 0 0 {name=ls8 lab=yn}
 C {lab_pin.sym} 550 -270 0 0 {name=ls9 lab=sn}

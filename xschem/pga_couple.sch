@@ -55,7 +55,7 @@ C {sky130_fd_pr/res_high_po.sym} 150 -300 0 0 {name=RSP W=0.35 L=40 model=res_hi
 C {lab_pin.sym} 150 -330 0 0 {name=ls1 lab=yp}
 C {lab_pin.sym} 150 -270 0 0 {name=ls2 lab=sp}
 C {lab_pin.sym} 130 -300 0 0 {name=ls3 lab=vss}
-T {settle resistor, two halves of 40 um, R_settle = R_coupling / 11, corner raised 23 times} 170 -350 0 0 0.2 0.2 {}
+T {settle resistor, two halves of 40 um, R_settle = R_coupling / 11; with the switch the corner rises 21 times at slow_cold} 170 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=MS
 W=4
 L=0.35

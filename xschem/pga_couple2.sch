@@ -51,13 +51,13 @@ C {sky130_fd_pr/res_high_po.sym} 550 300 0 0 {name=RN4 W=0.35 L=110 model=res_hi
 C {lab_pin.sym} 550 270 0 0 {name=l26 lab=rn3}
 C {lab_pin.sym} 550 330 0 0 {name=l27 lab=vb}
 C {lab_pin.sym} 530 300 0 0 {name=l28 lab=vss}
-C {capa.sym} 800 0 0 0 {name=C1 m=1 value=20f footprint=1206 device="wire estimate"}
+C {capa.sym} 800 0 0 0 {name=C1 m=1 value=21.6f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 800 -30 0 0 {name=l29 lab=yp}
 C {lab_pin.sym} 800 30 0 0 {name=l30 lab=vss}
-C {capa.sym} 900 0 0 0 {name=C2 m=1 value=16f footprint=1206 device="wire estimate"}
+C {capa.sym} 900 0 0 0 {name=C2 m=1 value=21.4f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 900 -30 0 0 {name=l31 lab=yn}
 C {lab_pin.sym} 900 30 0 0 {name=l32 lab=vss}
-C {capa.sym} 1000 0 0 0 {name=C3 m=1 value=8f footprint=1206 device="wire estimate"}
+C {capa.sym} 1000 0 0 0 {name=C3 m=1 value=9.8f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1000 -30 0 0 {name=l33 lab=yp}
 C {lab_pin.sym} 1000 30 0 0 {name=l34 lab=yn}
 C {capa.sym} 1100 0 0 0 {name=C4 m=1 value=0.6p footprint=1206 device="wire estimate"}
@@ -66,12 +66,21 @@ C {lab_pin.sym} 1100 30 0 0 {name=l36 lab=ap}
 C {capa.sym} 1200 0 0 0 {name=C5 m=1 value=0.6p footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1200 -30 0 0 {name=l37 lab=yn}
 C {lab_pin.sym} 1200 30 0 0 {name=l38 lab=an}
-T {wire estimates from the extracted four-cell coupling: the output buses' load, which must stay the same in every section for equal loss per cell, and the capacitor fringe, which grows with the unit count} 800 -90 0 0 0.2 0.2 {}
+C {capa.sym} 1300 0 0 0 {name=C6 m=1 value=1.3f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1300 -30 0 0 {name=l39 lab=sp}
+C {lab_pin.sym} 1300 30 0 0 {name=l40 lab=vss}
+C {capa.sym} 1400 0 0 0 {name=C7 m=1 value=1.1f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1400 -30 0 0 {name=l41 lab=sn}
+C {lab_pin.sym} 1400 30 0 0 {name=l42 lab=vss}
+C {capa.sym} 1500 0 0 0 {name=C8 m=1 value=0.9f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1500 -30 0 0 {name=l43 lab=sp}
+C {lab_pin.sym} 1500 30 0 0 {name=l44 lab=sn}
+T {wire estimates from the extracted four-cell coupling: the output buses' load, which must stay the same in every section for equal loss per cell, with the settle pair's inner nodes, which sit on the outputs through the settle resistors at signal frequencies, and the capacitor fringe, which grows with the unit count} 800 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 150 -300 0 0 {name=RSP W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 150 -330 0 0 {name=ls1 lab=yp}
 C {lab_pin.sym} 150 -270 0 0 {name=ls2 lab=sp}
 C {lab_pin.sym} 130 -300 0 0 {name=ls3 lab=vss}
-T {settle resistor, two halves of 20 um, R_settle = R_coupling / 11, corner raised 23 times} 170 -350 0 0 0.2 0.2 {}
+T {settle resistor, two halves of 20 um, R_settle = R_coupling / 11; with the switch the corner rises 20.8 times at slow_cold} 170 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=MS
 W=8
 L=0.35

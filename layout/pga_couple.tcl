@@ -12,8 +12,8 @@ namespace eval pga_couple {
     variable cap_order {p p n n n n p p}   ;# common centroid, two boundaries between the sides
     variable res_w 0.35         ;# narrowest res_high_po, least area for the resistance
     variable res_l 220.0        ;# four straight segments a string, 884 kOhm at tt
-    variable settle_l 40.0      ;# RSP and RSN, each half of R_settle = R_coupling / 11
-    variable switch_w 4.0       ;# R_on near 6 kOhm at slow_cold, small against R_settle
+    variable settle_l 1.0       ;# RSP and RSN, 1.9 kOhm each, a full differential shunt with the switch
+    variable switch_w 40.0      ;# R_on under 0.5 kOhm at slow_cold
     variable switch_l 0.35
 
     # Routing

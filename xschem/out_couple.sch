@@ -83,11 +83,11 @@ C {sky130_fd_pr/res_high_po.sym} 550 700 0 0 {name=RN8 W=0.35 L=220 model=res_hi
 C {lab_pin.sym} 550 670 0 0 {name=l50 lab=rn7}
 C {lab_pin.sym} 550 730 0 0 {name=l51 lab=vb}
 C {lab_pin.sym} 530 700 0 0 {name=l52 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 150 -300 0 0 {name=RSP W=0.35 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 150 -300 0 0 {name=RSP W=0.35 L=1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 150 -330 0 0 {name=ls1 lab=yp}
 C {lab_pin.sym} 150 -270 0 0 {name=ls2 lab=sp}
 C {lab_pin.sym} 130 -300 0 0 {name=ls3 lab=vss}
-T {settle halves, 1.5 kOhm each, most of it the heads, matched so that the release injects common mode only} 170 -350 0 0 0.2 0.2 {}
+T {settle halves, 1.9 kOhm each, half of it the heads, the shortest the drawn pair passes DRC with, matched so that the release injects common mode only} 170 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=MS
 W=10
 L=0.5
@@ -107,7 +107,7 @@ C {lab_pin.sym} 280 -300 0 0 {name=ls5 lab=settle_n}
 C {lab_pin.sym} 320 -270 0 0 {name=ls6 lab=sn}
 C {lab_pin.sym} 320 -300 0 0 {name=ls7 lab=vb}
 T {settle switch between the halves, its n-well on vb so that it has no body effect; gate far below vbuf, W=10 gives under 1 kOhm; L=0.5 because off its gate clears vbuf by only 0.35 V} 340 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 550 -300 0 0 {name=RSN W=0.35 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 550 -300 0 0 {name=RSN W=0.35 L=1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 550 -330 0 0 {name=ls8 lab=yn}
 C {lab_pin.sym} 550 -270 0 0 {name=ls9 lab=sn}
 C {lab_pin.sym} 530 -300 0 0 {name=ls10 lab=vss}

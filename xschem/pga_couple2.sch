@@ -67,11 +67,11 @@ C {capa.sym} 1200 0 0 0 {name=C5 m=1 value=0.6p footprint=1206 device="wire esti
 C {lab_pin.sym} 1200 -30 0 0 {name=l37 lab=yn}
 C {lab_pin.sym} 1200 30 0 0 {name=l38 lab=an}
 T {wire estimates from the extracted four-cell coupling: the output buses' load, which must stay the same in every section for equal loss per cell, and the capacitor fringe, which grows with the unit count} 800 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 150 -300 0 0 {name=RSP W=0.35 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 150 -300 0 0 {name=RSP W=0.35 L=1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 150 -330 0 0 {name=ls1 lab=yp}
 C {lab_pin.sym} 150 -270 0 0 {name=ls2 lab=sp}
 C {lab_pin.sym} 130 -300 0 0 {name=ls3 lab=vss}
-T {settle halves, 1.5 kOhm each, most of it the heads, matched so that the release injects common mode only} 170 -350 0 0 0.2 0.2 {}
+T {settle halves, 1.9 kOhm each, half of it the heads, the shortest the drawn pair passes DRC with, matched so that the release injects common mode only} 170 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=MS
 W=40
 L=0.35
@@ -91,7 +91,7 @@ C {lab_pin.sym} 280 -300 0 0 {name=ls5 lab=settle_n}
 C {lab_pin.sym} 320 -270 0 0 {name=ls6 lab=sn}
 C {lab_pin.sym} 320 -300 0 0 {name=ls7 lab=vb}
 T {settle switch between the halves, its n-well on vb so that it has no body effect; W=40 keeps R_on under 0.5 kOhm at slow_cold, a full differential shunt} 340 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 550 -300 0 0 {name=RSN W=0.35 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 550 -300 0 0 {name=RSN W=0.35 L=1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 550 -330 0 0 {name=ls8 lab=yn}
 C {lab_pin.sym} 550 -270 0 0 {name=ls9 lab=sn}
 C {lab_pin.sym} 530 -300 0 0 {name=ls10 lab=vss}

@@ -115,12 +115,21 @@ proc status {row} {
     return "not judged"
 }
 
+# Limit of a row, or a dash for a pending row that the configuration does not define yet
+proc row_limit {row} {
+    global row_entries pending
+    if {![dict exists $row_entries $row] && [sheet::row_pending $pending cerastep $row]} {
+        return "-"
+    }
+    return [sheet::limit $row_entries $row]
+}
+
 # One line of figures by corner, each corner taken from the first row that has a value there
 proc row_line {label rows digits} {
     global values corners row_entries pending
-    set limits [lsort -unique [lmap row $rows {sheet::limit $row_entries $row}]]
+    set limits [lsort -unique [lmap row $rows {row_limit $row}]]
     if {[llength $limits] > 1} {
-        set limits [lmap row $rows {string cat "$row " [sheet::limit $row_entries $row]}]
+        set limits [lmap row $rows {string cat "$row " [row_limit $row]}]
     }
     set line [list $label [join $rows ", "] [join $limits ", "]]
     foreach row $rows {
@@ -151,6 +160,47 @@ proc log_line {label bench log name digits} {
     }
     lappend line ""
     return $line
+}
+
+# Corners and samples of a row, none for a pending row that did not run
+proc row_places {row} {
+    global values pending
+    if {![dict exists $values $row] && [sheet::row_pending $pending cerastep $row]} {
+        return {}
+    }
+    return [sheet::places $values $row]
+}
+
+# One line of a bench's own figures at the corners where a row runs, a dash elsewhere
+proc row_log_line {label bench log name digits row} {
+    global corners
+    set places [row_places $row]
+    set line [list $label "" ""]
+    foreach corner $corners {
+        if {$corner in $places} {
+            lappend line [number [sheet::figure [file join [bench_folder $bench $corner] $log] $name] $digits]
+        } else {
+            lappend line "-"
+        }
+    }
+    lappend line ""
+    return $line
+}
+
+# Statistics of mismatch samples: label, bench, count, mean, sigma, least, greatest, row, limit, status
+proc sample_lines {sample_figures items} {
+    global row_entries
+    set lines {}
+    foreach {label key row digits} $items {
+        set numbers [dict get $sample_figures $key]
+        lassign [mean_sigma $numbers] mean sigma
+        set limit [expr {$row eq "" ? "" : [sheet::limit $row_entries $row]}]
+        set state [expr {$row eq "" ? "" : [status $row]}]
+        lappend lines [list $label [lindex [split $key .] 0] [llength $numbers] [number $mean $digits] \
+            [number $sigma $digits] [number [tcl::mathfunc::min {*}$numbers] $digits] \
+            [number [tcl::mathfunc::max {*}$numbers] $digits] $row $limit $state]
+    }
+    return $lines
 }
 
 # Frequencies where a response falls 3 dB below its peak, on either side; "" where the sweep ends first
@@ -331,6 +381,52 @@ if {[catch {
         lappend settle_records $where [file join $folder step_0_0.txt]
     }
 
+    # Power-down and fast-settling benches, or their pending rows
+    bench_built pd_current {pd_current_typical pd_current_corners}
+    set wake_built [bench_built wake_up {wake_up}]
+    set fast_built [bench_built fast_settle {fast_settle fast_settle_corners}]
+    set far_built [bench_built fast_settle_far {fast_settle_far fast_settle_far_peak}]
+    if {$wake_built && (![regexp {wake_figures\.tcl\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $config_text \
+            -> - - wake_tolerance wake_gain_db] || ![sheet::is_number $wake_tolerance]
+            || ![sheet::is_number $wake_gain_db])} {
+        error "[dict get $options -config] gives wake_up no figure script with its pd fall, period and tolerances"
+    }
+    set captures {}
+    if {$fast_built} {
+        if {![regexp {release_figures\.tcl\s+settle\s+(\S+)\s+(\S+)} $config_text -> - fast_tolerance]
+                || ![sheet::is_number $fast_tolerance]} {
+            error "[dict get $options -config] gives fast_settle no release script with its period and tolerance"
+        }
+        foreach where [row_places fast_settle] {
+            dict for {name value} [sheet::figures [file join [bench_folder fast_settle $where] post.log] \
+                    {settle_us settle_peak_us capture_mv}] {
+                dict lappend sample_figures fast_settle.$name $value
+            }
+            dict lappend sample_figures fast_settle.samples $where
+        }
+        foreach where [row_places fast_settle_corners] {
+            lappend captures [sheet::figure [file join [bench_folder fast_settle $where] post.log] capture_mv]
+        }
+        if {[dict exists $sample_figures fast_settle.capture_mv]} {
+            lappend captures {*}[dict get $sample_figures fast_settle.capture_mv]
+        }
+    }
+    set far_captures {}
+    if {$far_built} {
+        if {![regexp {release_figures\.tcl\s+far\s+(\S+)\s+(\S+)\s+(\S+)} $config_text \
+                -> - far_tolerance far_release] || ![sheet::is_number $far_tolerance]
+                || ![sheet::is_number $far_release]} {
+            error "[dict get $options -config] gives fast_settle_far no release script with its release times"
+        }
+        foreach where [row_places fast_settle_far] {
+            lappend far_captures [sheet::figure [file join [bench_folder fast_settle_far $where] post.log] capture_mv]
+        }
+
+        # Plot the plain change beside the held one at tt, both from 0 to 15 at an input common mode of 0.3 V
+        set modes_records [list [file join [bench_folder gain_step tt] step_0_0.txt] \
+            [file join [bench_folder fast_settle_far tt] far_0_0_0.txt]]
+    }
+
     # Block benches by corner
     set block_lines {}
     foreach {label bench log name digits} {
@@ -443,6 +539,10 @@ if {[catch {
         {{step2 to step0} input {step word, CMOS levels: 0 gives 2 dB and 7 gives 3 dB per code}}
         {load input {word latches are transparent while load is high and hold while it is low}}
         {rst_n input {asynchronous clear, active low, to gain code 0 and step word 0}}
+        {pd input {power-down, active high. Every section is bypassed and the analog blocks draw no current,\
+            while the word latches keep their contents}}
+        {settle input {fast settling, active high. A switched resistor across the two outputs of each coupling\
+            raises its differential corner, so offset steps decay quickly}}
     }] ""
 
     lappend doc "## Operating conditions" ""
@@ -623,8 +723,7 @@ if {[catch {
         7, $mismatch_count samples), the range bench (codes 0 and 15 at both step ends, $range_count\
         samples) and the gain_step bench ($settle_count samples). Each sample's figures are read from its\
         own folder, transistors." ""
-    set lines {}
-    foreach {label key row digits} {
+    set lines [sample_lines $sample_figures {
         "mean step at step word 7 (dB)" mismatch.mean_step_w7_db {} 3
         "deviation from the best-fit line (dB)" mismatch.linearity_db {} 3
         "step error from the sample's mean step (dB)" mismatch.step_error_db mismatch_step_error 3
@@ -635,15 +734,7 @@ if {[catch {
         "output settling after a gain change (us)" gain_step.settle_us gain_step_settle 1
         "vcn excursion after a gain change (mV)" gain_step.vcn_move_mv {} 1
         "vbn excursion after a gain change (%)" gain_step.vbn_dip_pct {} 2
-    } {
-        set numbers [dict get $sample_figures $key]
-        lassign [mean_sigma $numbers] mean sigma
-        set limit [expr {$row eq "" ? "" : [sheet::limit $row_entries $row]}]
-        set state [expr {$row eq "" ? "" : [status $row]}]
-        lappend lines [list $label [lindex [split $key .] 0] [llength $numbers] [number $mean $digits] [number $sigma $digits] \
-            [number [tcl::mathfunc::min {*}$numbers] $digits] [number [tcl::mathfunc::max {*}$numbers] $digits] \
-            $row $limit $state]
-    }
+    }]
     set monotonic [dict get $sample_figures mismatch.monotonic]
     set rising [llength [lsearch -all -exact -real $monotonic 1.0]]
     lappend doc [table {Figure Bench Samples Mean Sigma Least Greatest Row Limit Status} $lines] ""
@@ -666,6 +757,108 @@ if {[catch {
     lappend doc "Row gain_step_settle holds every mismatch sample to [sheet::limit $row_entries gain_step_settle]\
         ([status gain_step_settle]). Allow this settling time after a gain change before you use the\
         output." ""
+
+    # Power-down and fast settling
+    lappend doc "## Power-down and fast settling" ""
+    lappend doc "Both mode pins act at once, without a clock. While pd is high, every section is bypassed\
+        and off, and the bias, the step DAC and the output buffer draw no current. The word latches keep\
+        their contents, so the gain returns to the latched word when pd falls. While settle is high, a\
+        switched resistor across the two outputs of each coupling raises the coupling's differential\
+        corner, so the offset steps of a gain change decay much faster than in the plain change above.\
+        The resistor is differential, so a common-mode step at the couplings still decays with the plain\
+        time constant. Such a step occurs when S8a changes state with the input common mode far from vcm." ""
+    lappend doc "To change the gain with fast settling:" "" \
+        "1. Present both words, pulse load high and raise settle." \
+        "2. Hold settle high for 3 us, which covers the recovery of vcn after the word change." \
+        "3. Lower settle. The output level settles within the time given below." ""
+    lappend doc "To wake the amplifier up:" "" \
+        "1. Raise settle while pd is still high." \
+        "2. Lower pd." \
+        "3. Lower settle 4 us after pd falls." ""
+
+    set text [list "The pd_current bench holds pd high at code 15 with the output loads in place and takes\
+        the mean supply current from a transient once the nodes have settled."]
+    if {$wake_built} {
+        lappend text "The wake_up bench follows the wake-up sequence under a 1 MHz tone at code 15, step word\
+            7, and times each line from the fall of pd. The gain has woken when its tone amplitude stays\
+            within $wake_gain_db dB of its final value, and the output level when its one-period average\
+            stays within [format %.3g [expr {1e3 * $wake_tolerance}]] mV of its final value."
+    }
+    if {$fast_built} {
+        lappend text "The fast_settle bench changes the gain word from 0 to 15 and from 7 to 8 with the input\
+            common mode at vcm, and releases settle 3 us later, once on a rising zero crossing of the 1 MHz\
+            tone and once on its peak. The output level has settled when its one-period average stays\
+            within [format %.3g [expr {1e3 * $fast_tolerance}]] mV of its final value, timed from the\
+            release, and the table gives the slower of the two changes. It runs at slow_cold with\
+            mismatch only, so its slow_cold figures are in the second table."
+    }
+    if {$far_built} {
+        lappend text "The fast_settle_far bench repeats this with the input common mode at 0.3 V and at\
+            vdd - 0.3 V. The plot shows its 0 to 15 change at 0.3 V, released on a zero crossing, beside the\
+            same change with settle low from the gain_step bench."
+    }
+    lappend text "All are transistor figures of the whole circuit."
+    lappend doc [join $text] ""
+    if {$far_built} {
+        lappend doc "!\[Output level after a gain change from 0 to 15 with and without settle, input common mode\
+            0.3 V, tt, gain_step and fast_settle_far benches\](datasheet_modes.png)" ""
+    }
+
+    set lines [list [row_line "supply current with pd high (uA)" {pd_current_typical pd_current_corners} 3] \
+        [row_line "wake-up, level and gain (us)" {wake_up} 2]]
+    foreach {label name} {
+        "wake-up, output level (us)" wake_level_us
+        "wake-up, gain (us)" wake_gain_us
+        "wake-up, vbn (us)" wake_vbn_us
+        "wake-up, vcn (us)" wake_vcn_us
+    } {
+        lappend lines [row_log_line $label wake_up post.log $name 2 wake_up]
+    }
+    lappend lines [row_line "fast settling, release on a zero crossing (us)" {fast_settle_corners} 3] \
+        [row_log_line "fast settling, release on the peak (us)" fast_settle post.log settle_peak_us 3 \
+            fast_settle_corners] \
+        [row_log_line "capture at a peak release (mV)" fast_settle post.log capture_mv 2 fast_settle_corners] \
+        [row_line "far common modes, release on a zero crossing (us)" {fast_settle_far} 2] \
+        [row_line "far common modes, release on the peak (us)" {fast_settle_far_peak} 2] \
+        [row_log_line "far common modes, capture at a peak release (mV)" fast_settle_far post.log capture_mv 2 \
+            fast_settle_far]
+    lappend doc [table [corner_header] $lines] ""
+
+    if {[dict exists $sample_figures fast_settle.samples]} {
+        set count [llength [dict get $sample_figures fast_settle.samples]]
+        lappend doc "At slow_cold the fast_settle bench runs $count mismatch samples with fixed seeds. Each\
+            sample's figures are read from its own folder, transistors." "" \
+            [table {Figure Bench Samples Mean Sigma Least Greatest Row Limit Status} [sample_lines $sample_figures {
+                "fast settling, release on a zero crossing (us)" fast_settle.settle_us fast_settle 3
+                "fast settling, release on the peak (us)" fast_settle.settle_peak_us {} 3
+                "capture at a peak release (mV)" fast_settle.capture_mv {} 2
+            }]] ""
+    } elseif {$fast_built} {
+        lappend doc "The fast_settle bench ran no mismatch samples in this run\
+            (signoff/pending: [dict get $pending cerastep:spec:fast_settle])." ""
+    } else {
+        lappend doc "The fast_settle bench is not built yet, so this run has no fast-settling figures at vcm\
+            (signoff/pending: [dict get $pending cerastep:spec:fast_settle])." ""
+    }
+
+    set text [list "When settle falls, the couplings keep the part of the input signal that the raised corner\
+        had not yet passed, and that part then decays with the couplings' plain time constant. A slow signal\
+        at the input therefore leaves a step at the output on release. A tone well above the raised corner\
+        leaves little, and how much depends on its phase at the release."]
+    set steps {}
+    if {[llength $captures]} {
+        lappend steps "up to [number [tcl::mathfunc::max {*}$captures] 1] mV with the input common mode at vcm\
+            (fast_settle bench, every corner and sample)"
+    }
+    if {[llength $far_captures]} {
+        lappend steps "up to [number [tcl::mathfunc::max {*}$far_captures] 1] mV at the ends of the input\
+            common-mode range (fast_settle_far bench)"
+    }
+    if {[llength $steps]} {
+        lappend text "Released on the peak of the 1 MHz tone, the one-period output level steps by\
+            [join $steps ", and by "]."
+    }
+    lappend doc [join $text] ""
 
     # Start-up and DAC
     lappend doc "## Start-up and step DAC" ""
@@ -822,6 +1015,10 @@ if {[catch {
     plot::run $staging passband [plot::passband $staging $passbands]
     plot::run $staging settling [plot::settling $staging $settle_records $switch $period $tolerance]
     set pictures {datasheet_gain.png datasheet_passband.png datasheet_settling.png}
+    if {$far_built} {
+        plot::run $staging modes [plot::modes $staging $modes_records $switch $far_release $period $tolerance]
+        lappend pictures datasheet_modes.png
+    }
     if {$model_built} {
         plot::run $staging model [plot::model $staging $comparisons]
         lappend pictures datasheet_model.png

@@ -178,6 +178,50 @@ proc plot::settling {folder records switch period tolerance} {
         "unset multiplot"] \n]
 }
 
+# Output level after the same gain change without and with settle, each against its final value
+proc plot::modes {folder records switch release period tolerance} {
+    set band [expr {1e3 * $tolerance}]
+    set series {}
+    set index 0
+    set end 0.0
+    foreach path $records label {"settle low (gain_step)" "settle held (fast_settle_far)"} {
+        set times {}
+        set output {}
+        foreach row [measure::read_rows $path 2] {
+            lappend times [lindex $row 0]
+            lappend output [lindex $row 1]
+        }
+        set level [average $times $output $period]
+        set final [lindex $level end 1]
+        set thin [expr {max(1, [llength $level] / 800)}]
+        set rows {}
+        set k 0
+        foreach pair $level {
+            if {$k % $thin == 0} {
+                lappend rows [list [expr {1e6 * [lindex $pair 0]}] [expr {1e3 * ([lindex $pair 1] - $final)}]]
+            }
+            incr k
+        }
+        set end [expr {max($end, 1e6 * [lindex $times end])}]
+        set data [file join $folder modes_$index.dat]
+        write_data $data $rows
+        lappend series "\"$data\" using 1:2 with lines lw 1.5 lc rgb \"[colour $index]\" title \"$label\" noenhanced"
+        incr index
+    }
+    set change [format %g [expr {1e6 * $switch}]]
+    set freed [format %g [expr {1e6 * $release}]]
+    return [join [list [header [file join $folder datasheet_modes.png] 680 360] \
+        "set key top right" \
+        "set xlabel \"time (us)\"" "set ylabel \"output level minus final (mV)\"" \
+        "set xrange \[0:[format %g $end]\]" "set yrange \[*<-10:10<*\]" \
+        "set arrow from $change, graph 0 to $change, graph 1 nohead lc rgb \"#888888\"" \
+        "set label \"word change\" at $change, graph 0.94 left offset 0.5,0" \
+        "set arrow from $freed, graph 0 to $freed, graph 1 nohead lc rgb \"#888888\"" \
+        "set label \"settle released\" at $freed, graph 0.86 left offset 0.5,0" \
+        "plot [join $series ", \\\n    "], \\\n    $band with lines lc rgb \"black\" title \"settling band\",\
+            -$band with lines lc rgb \"black\" notitle"] \n]
+}
+
 # Run one gnuplot script, failing on any error it reports
 proc plot::run {folder name script} {
     set path [file join $folder $name.gp]

@@ -1,8 +1,8 @@
 # Datasheet test fixtures
 
-# Writes the fixture run folders under tests/cases (datasheet_run, datasheet_core, datasheet_sweep
-# and the two datasheet_pending lists) that tests/test_datasheet.tcl reads. Run it from anywhere
-# after a change to the fixtures, and commit what it writes.
+# Writes the fixture run folders under tests/cases (datasheet_run, datasheet_core, datasheet_sweep,
+# the datasheet_pending lists and the power-down rows) that tests/test_datasheet.tcl reads. Run it
+# from anywhere after a change to the fixtures, and commit what it writes.
 set root [file normalize [file join [file dirname [info script]] cases]]
 set run $root/datasheet_run
 file delete -force $run $root/datasheet_core $root/datasheet_sweep
@@ -49,6 +49,14 @@ gain_step_settle {slow_cold sample 2} 27.5 us
 gain_step_settle_corners tt 3.3 us
 noise_corners tt 12.34 nV/rtHz
 power_corners tt 6.78 mW
+pd_current_typical tt 0.0123 uA
+pd_current_corners tt 0.0123 uA
+wake_up tt 12.34 us
+fast_settle {slow_cold sample 1} 1.1 us
+fast_settle {slow_cold sample 2} 1.4 us
+fast_settle_corners tt 1.234 us
+fast_settle_far tt 2.5 us
+fast_settle_far_peak tt 16.5 us
 }
 set text "row,where,value,unit,netlist\n"
 foreach {r w v u} $rows { append text "$r,$w,$v,$u,schematic\n" }
@@ -58,7 +66,14 @@ put $run/spec/values.csv $text
 set items {}
 set names {}
 foreach {r w v u} $rows { if {$r ni $names && $r ni {step_error_stretch noise_corners power_corners}} { lappend names $r } }
-foreach r $names { lappend items "{\"name\": \"$r\", \"status\": \"pass\", \"text\": \"fixture\"}" }
+set out_of_reach "measured, unmet and out of reach in this fixture"
+foreach r $names {
+    if {$r in {fast_settle fast_settle_corners}} {
+        lappend items "{\"name\": \"$r\", \"status\": \"fail\", \"text\": \"fixture\", \"pending\": \"$out_of_reach\"}"
+    } else {
+        lappend items "{\"name\": \"$r\", \"status\": \"pass\", \"text\": \"fixture\"}"
+    }
+}
 put $run/report.json "{\"verdict\": \"PASS\", \"figures\": {}, \"checks\": {\"spec\": {\"status\": \"pass\", \"items\": \[[join $items ", "]\], \"notes\": \[\"stretch row step_error_stretch, met on the schematic: 0.0567 dB\", \"stretch row noise_corners, met on the schematic: 12.34\", \"stretch row power_corners, met on the schematic: 6.78\"\]}}}\n"
 
 # netlists
@@ -103,13 +118,53 @@ proc transient {tau} {
     }
     return $text
 }
-foreach where {tt slow_cold_sample_1 slow_cold_sample_2} settle {3.3 21.5 27.5} tau {1e-6 2e-6 3e-6} {
+foreach where {slow_cold_sample_1 slow_cold_sample_2} settle {21.5 27.5} tau {2e-6 3e-6} {
     set text ""
     foreach record {step_0_0 step_0_1 step_1_0 step_1_1} { append text "$record.txt: output settles in $settle us, vbn moves 5.00%, vcn moves 100.00 mV\n" }
     append text "settle_us = $settle\nvbn_settle_us = 0.000\nvcn_settle_us = 1.900\nvbn_dip_pct = 5.000\nvcn_move_mv = 100.000\n"
     put $run/spec/gain_step/$where/post.log $text
     put $run/spec/gain_step/$where/step_0_0.txt [transient $tau]
 }
+set text ""
+foreach record {step_0_0 step_0_1 step_1_0 step_1_1} { append text "$record.txt: output settles in 3.3 us, vbn moves 5.00%, vcn moves 100.00 mV\n" }
+append text "settle_us = 3.3\nvbn_settle_us = 0.000\nvcn_settle_us = 1.900\nvbn_dip_pct = 5.000\nvcn_move_mv = 100.000\n"
+put $run/spec/gain_step/tt/post.log $text
+
+# Records of the modes plot: a 20 mV tone at 1 MHz over a known level, 20 points a period
+proc tone_record {first last level {bias {}}} {
+    set text ""
+    for {set k 0} {$k <= 600} {incr k} {
+        set t [expr {$k * 5e-8}]
+        set out [expr {($k >= $first && $k < $last ? $level : 0.0) + 0.02 * sin(2.0 * acos(-1) * 1e6 * $t)}]
+        set vcn [expr {$k < 40 ? 1.6 : 1.6 - 0.1 * exp(-($k - 40) * 5e-8 / 3e-7)}]
+        set columns [list $t $out {*}$bias $vcn]
+        append text " [join [lmap value $columns {format %.6e $value}]]\n"
+    }
+    return $text
+}
+put $run/spec/gain_step/tt/step_0_0.txt [tone_record 40 200 -0.006 0.7]
+put $run/spec/fast_settle_far/tt/far_0_0_0.txt [tone_record 100 300 0.010]
+
+# Power-down and fast-settling benches
+put $run/spec/pd_current/tt/run.log "pd_current_ua = 0.0123\n"
+put $run/spec/wake_up/tt/post.log "level settles in 11.110 us, gain in 12.340 us, vbn in 0.850 us, vcn in 2.220 us, final swing 40.00 mV\nwake_us = 12.340\nwake_level_us = 11.110\nwake_gain_us = 12.340\nwake_vbn_us = 0.850\nwake_vcn_us = 2.220\n"
+proc release_log {name records zero peak capture} {
+    set text ""
+    foreach record $records {
+        set phase [string index $record end]
+        append text [format "%s.txt: released on the %s, level settles in %.3f us, step %.3f mV\n" $record \
+            [expr {$phase ? "peak" : "zero crossing"}] [expr {$phase ? $peak : $zero}] [expr {$phase ? $capture : 0.5}]]
+    }
+    return [format "%s%s_us = %.3f\n%s_peak_us = %.3f\ncapture_mv = %.3f\n" $text $name $zero $name $peak $capture]
+}
+set records {settle_0_0 settle_0_1 settle_1_0 settle_1_1}
+put $run/spec/fast_settle/tt/post.log [release_log settle $records 1.234 5.678 12.345]
+foreach s {1 2} zero {1.1 1.4} peak {6.0 7.0} capture {20.0 30.0} {
+    put $run/spec/fast_settle/slow_cold_sample_$s/post.log [release_log settle $records $zero $peak $capture]
+}
+set records {}
+foreach common {0 1} { foreach change {0 1} { foreach phase {0 1} { lappend records far_${common}_${change}_$phase } } }
+put $run/spec/fast_settle_far/tt/post.log [release_log far $records 2.5 16.5 27.2]
 
 # model
 set keys {}
@@ -140,9 +195,31 @@ for {set w 0} {$w < 8} {incr w} { for {set c 0} {$c < 16} {incr c} { foreach f {
 put $root/datasheet_sweep/tt.txt $text
 
 # pending lists
-put $root/datasheet_pending.txt "# none\n"
-put $root/datasheet_pending_model.txt "cerastep:spec:model_agreement    the model bench is left out of this fixture\n"
+set reach "cerastep:spec:fast_settle    $out_of_reach\ncerastep:spec:fast_settle_corners    $out_of_reach\n"
+put $root/datasheet_pending.txt $reach
+put $root/datasheet_pending_model.txt "cerastep:spec:model_agreement    the model bench is left out of this fixture\n$reach"
+set text ""
+foreach row {pd_current_typical pd_current_corners wake_up fast_settle fast_settle_corners fast_settle_far fast_settle_far_peak} {
+    append text "cerastep:spec:$row    the power-down and fast-settling benches are left out of this fixture\n"
+}
+put $root/datasheet_pending_modes.txt $text
+
+# Power-down rows for a configuration that does not define them yet
+put $root/datasheet_pd_rows.toml "
+\[\[spec\]\]
+name = \"pd_current_typical\"
+figure = \"pd_current.pd_current_ua\"
+max = 1
+unit = \"uA\"
+corners = \[\"tt\"\]
+
+\[\[spec\]\]
+name = \"pd_current_corners\"
+figure = \"pd_current.pd_current_ua\"
+max = 10
+unit = \"uA\"
+"
 
 # Mark the fixtures as generated, since JSON and CSV carry no comment
-put $root/datasheet_GENERATED.txt "datasheet_run/, datasheet_core/, datasheet_sweep/, datasheet_pending.txt and\ndatasheet_pending_model.txt are written by tests/make_datasheet_fixtures.tcl. Edit the generator, not them.\n"
+put $root/datasheet_GENERATED.txt "datasheet_run/, datasheet_core/, datasheet_sweep/, the datasheet_pending lists and\ndatasheet_pd_rows.toml are written by tests/make_datasheet_fixtures.tcl. Edit the generator, not them.\n"
 puts "make_datasheet_fixtures: wrote the datasheet fixtures under $root"

@@ -9,16 +9,17 @@ file mkdir $scratch
 
 # Run the generator on fixture folders; returns {exit-code output}
 proc generate {out run args} {
-    global root cases
+    global root cases config
     set pending [file join $cases datasheet_pending.txt]
     if {[dict exists $args -pending]} {
         set pending [dict get $args -pending]
         dict unset args -pending
     }
+    set chosen [expr {[dict exists $args -config] ? [dict get $args -config] : $config}]
     set core [expr {[dict exists $args core] ? [dict get $args core] : [file join $cases datasheet_core]}]
     set sweep [expr {[dict exists $args sweep] ? [dict get $args sweep] : [file join $cases datasheet_sweep]}]
-    set code [catch {exec tclsh [file join $root scripts datasheet.tcl] -pending $pending -out $out \
-        $run $core $sweep 2>@1} output]
+    set code [catch {exec tclsh [file join $root scripts datasheet.tcl] -config $chosen -pending $pending \
+        -out $out $run $core $sweep 2>@1} output]
     return [list $code $output]
 }
 
@@ -42,6 +43,32 @@ proc write_file {path text} {
     puts -nonewline $handle $text
     close $handle
 }
+
+# Nearest point of a plot's data file to a time in us
+proc point_at {path time} {
+    set best {}
+    foreach line [split [string trim [read_file $path]] \n] {
+        lassign $line x y
+        if {$best eq "" || abs($x - $time) < abs([lindex $best 0] - $time)} {
+            set best [list $x $y]
+        }
+    }
+    return [lindex $best 1]
+}
+
+proc near {value expected} {
+    return [expr {[string is double -strict $value] && abs($value - $expected) < 0.05}]
+}
+
+# Use the project's configuration, with the power-down rows added while it lacks them
+set config [file join $scratch project signoff cerastep.toml]
+file mkdir [file dirname $config]
+file copy [file join $root signoff cerastep.limits.toml] [file dirname $config]
+set text [read_file [file join $root signoff cerastep.toml]]
+if {![string match {*name = "pd_current_typical"*} $text]} {
+    append text [read_file [file join $cases datasheet_pd_rows.toml]]
+}
+write_file $config $text
 
 # Line of a document table whose first cell is the label
 proc table_line {text label} {
@@ -88,7 +115,48 @@ check "section gain of the drawn core" {[table_line $text tt] ne "" && [string m
 check "extracted and schematic blocks named" {[string match "*simulate pga_cell from their extracted layout*" $text]
     && [string match "*and bias_gm and the control logic's standard cells from*" $text]}
 check "slowest mismatch sample found" {[string match "*slowest mismatch sample (slow_cold sample 2)*" $text]}
-foreach picture {gain passband settling model} {
+check "pd and settle in the ports table" {[string match "*| pd | input | power-down, active high.*" $text]
+    && [string match "*| settle | input | fast settling, active high.*" $text]}
+set settling [string first "## Settling after a gain change" $text]
+set modes [string first "## Power-down and fast settling" $text]
+check "modes section follows the settling section" {$settling > 0 && $modes > $settling
+    && [string first "## Start-up and step DAC" $text] > $modes}
+set modes_text [string range $text $modes [string first "## Start-up and step DAC" $text]]
+set line [table_line $modes_text "supply current with pd high (uA)"]
+check "pd current at tt" {[cell $line 3] eq "0.012" && [cell $line 4] eq "met"}
+check "pd current limits" {[cell $line 2] eq "pd_current_typical at most 1 uA, pd_current_corners at most 10 uA"}
+check "wake-up row" {[cell [table_line $modes_text "wake-up, level and gain (us)"] 3] eq "12.34"}
+check "wake-up level, gain, vbn and vcn" {[lmap label {"output level" gain vbn vcn} {
+    cell [table_line $modes_text "wake-up, $label (us)"] 3}] eq {11.11 12.34 0.85 2.22}}
+set line [table_line $modes_text "fast settling, release on a zero crossing (us)"]
+check "fast settling at tt shown as pending" {[cell $line 3] eq "1.234" && [cell $line 4] eq "pending"}
+check "fast settling on the peak and its capture" {
+    [cell [table_line $modes_text "fast settling, release on the peak (us)"] 3] eq "5.678"
+    && [cell [table_line $modes_text "capture at a peak release (mV)"] 3] eq "12.35"}
+check "far common modes" {[cell [table_line $modes_text "far common modes, release on a zero crossing (us)"] 3] eq "2.50"
+    && [cell [table_line $modes_text "far common modes, release on the peak (us)"] 3] eq "16.50"
+    && [cell [table_line $modes_text "far common modes, capture at a peak release (mV)"] 3] eq "27.20"}
+set samples_text [string range $modes_text [string first "mismatch samples" $modes_text] end]
+set line [table_line $samples_text "fast settling, release on a zero crossing (us)"]
+check "fast_settle sample statistics" {[lmap column {1 2 3 4 5 6 7 9} {cell $line $column}]
+    eq {fast_settle 2 1.250 0.212 1.100 1.400 fast_settle pending}}
+check "worst capture of the corners and samples" {[string match "*steps by up to 30.0 mV with the input common mode at vcm*" $text]
+    && [string match "*and by up to 27.2 mV at the ends*" $text]}
+check "out-of-reach rows listed as open" {
+    [string match "*| row fast_settle | pending | measured, unmet and out of reach in this fixture |*" $text]}
+
+# Known levels of the modes plot records: -6 mV from 2 to 10 us without settle, 10 mV from 5 to 15 us with it
+set staging [file join $root build datasheet staging]
+check "level without settle, in mV and sign" {[near [point_at $staging/modes_0.dat 8.0] -6.0]
+    && [near [point_at $staging/modes_0.dat 1.5] 0.0] && [near [point_at $staging/modes_0.dat 12.0] 0.0]}
+check "level with settle, in mV and sign" {[near [point_at $staging/modes_1.dat 4.0] 0.0]
+    && [near [point_at $staging/modes_1.dat 12.0] 10.0] && [near [point_at $staging/modes_1.dat 20.0] 0.0]}
+set script [expr {[file exists $staging/modes.gp] ? [read_file $staging/modes.gp] : ""}]
+check "plot marks the word change and the zero-crossing release" {
+    [string match "*set arrow from 2, graph 0*" $script] && [string match "*set arrow from 5, graph 0*" $script]}
+check "plot names each record" {[string match "*modes_0.dat\" * title \"settle low (gain_step)\"*" $script]
+    && [string match "*modes_1.dat\" * title \"settle held (fast_settle_far)\"*" $script]}
+foreach picture {gain passband settling model modes} {
     set path [file join $out datasheet_$picture.png]
     check "plot $picture is small" {[file exists $path] && [file size $path] > 2000 && [file size $path] < 150000}
 }
@@ -100,6 +168,16 @@ write_file $copy/spec/values.csv [string map {"sample 1,21.5" "sample 1,27.5" "s
 lassign [generate [file join $scratch swapped_out] $copy] code output
 set text [expr {$code == 0 ? [read_file [file join $scratch swapped_out datasheet.md]] : ""}]
 check "slowest sample found in the other order" {[string match "*slowest mismatch sample (slow_cold sample 1)*" $text]}
+
+# The worst capture is found in the other order too
+set copy [copy_fixture capture_swapped]
+foreach sample {1 2} other {2 1} {
+    file copy -force [file join $cases datasheet_run spec fast_settle slow_cold_sample_$other post.log] \
+        $copy/spec/fast_settle/slow_cold_sample_$sample/post.log
+}
+lassign [generate [file join $scratch capture_out] $copy] code output
+set text [expr {$code == 0 ? [read_file [file join $scratch capture_out datasheet.md]] : ""}]
+check "worst capture found in the other order" {[string match "*steps by up to 30.0 mV with the input common mode at vcm*" $text]}
 
 # Failures leave an earlier datasheet as it was
 puts "datasheet tests: failures"
@@ -140,6 +218,45 @@ lassign [generate $kept [file join $cases datasheet_run] sweep $sweep] code outp
 check "model sweep with a missing point fails" {$code != 0 && [string match "*step word 3, code 5*" $output]}
 check "earlier datasheet still kept" {[read_file $kept/datasheet.md] eq "earlier datasheet\n"}
 
+set copy [copy_fixture garbled_record]
+set record $copy/spec/fast_settle_far/tt/far_0_0_0.txt
+write_file $record [regsub {\n 5.000000e-08 \S+} [read_file $record] "\n 5.000000e-08 0.0o1"]
+lassign [generate $kept $copy] code output
+check "garbled modes record fails" {$code != 0 && [string match "*far_0_0_0.txt line 2*" $output]}
+
+set copy [copy_fixture no_record]
+file delete $copy/spec/fast_settle_far/tt/far_0_0_0.txt
+lassign [generate $kept $copy] code output
+check "missing modes record fails" {$code != 0 && [string match "*cannot read*far_0_0_0.txt*" $output]}
+
+set copy [copy_fixture no_wake_up]
+file delete -force $copy/spec/wake_up
+lassign [generate $kept $copy] code output
+check "missing wake_up folder fails" {$code != 0 && [string match "*no folder*spec/wake_up/tt*" $output]}
+
+set copy [copy_fixture garbled_wake]
+set log [read_file $copy/spec/wake_up/tt/post.log]
+write_file $copy/spec/wake_up/tt/post.log [string map {"wake_vcn_us = 2.220" "wake_vcn_us = soon"} $log]
+lassign [generate $kept $copy] code output
+check "garbled wake-up figure fails" {$code != 0 && [string match "*wake_vcn_us = soon*" $output]}
+
+set copy [copy_fixture no_far_row]
+write_file $copy/spec/values.csv [regsub -line -all {^fast_settle_far_peak,.*\n} [read_file $copy/spec/values.csv] {}]
+lassign [generate $kept $copy] code output
+check "missing far row fails" {$code != 0 && [string match "*no row fast_settle_far_peak*" $output]}
+
+set copy [copy_fixture no_fast_samples]
+write_file $copy/spec/values.csv [regsub -line -all {^fast_settle,.*\n} [read_file $copy/spec/values.csv] {}]
+set no_pending [file join $scratch no_pending.txt]
+write_file $no_pending "# none\n"
+lassign [generate $kept $copy -pending $no_pending] code output
+check "missing fast_settle samples fail when not pending" {$code != 0 && [string match "*no row fast_settle*" $output]}
+check "earlier datasheet kept after the modes failures" {[read_file $kept/datasheet.md] eq "earlier datasheet\n"}
+lassign [generate [file join $scratch no_samples_out] $copy] code output
+set text [expr {$code == 0 ? [read_file [file join $scratch no_samples_out datasheet.md]] : ""}]
+check "pending fast_settle without samples is shown" {[string match "*fast_settle bench ran no mismatch samples*" $text]
+    && [string match "*steps by up to 12.3 mV with the input common mode at vcm*" $text]}
+
 # A bench left out while its row is pending is shown as not built
 puts "datasheet tests: pending bench"
 set copy [copy_fixture no_model]
@@ -153,5 +270,39 @@ check "pending model bench shown as not built" {[string match "*model bench is n
 check "no model plot without the model" {![file exists [file join $scratch pending_out datasheet_model.png]]}
 lassign [generate [file join $scratch pending_out] $copy] code output
 check "missing model bench fails when not pending" {$code != 0 && [string match "*model_agreement is not pending*" $output]}
+
+# Power-down and fast-settling benches left out while their rows are pending
+set copy [copy_fixture no_modes]
+set modes_rows {pd_current_typical pd_current_corners wake_up fast_settle fast_settle_corners fast_settle_far
+    fast_settle_far_peak}
+foreach bench {pd_current wake_up fast_settle fast_settle_far} {
+    file delete -force $copy/spec/$bench
+}
+set values [read_file $copy/spec/values.csv]
+set report [read_file $copy/report.json]
+foreach row $modes_rows {
+    set values [regsub -line -all "^$row,.*\n" $values {}]
+    set item "\\{\"name\": \"$row\",\[^\}\]*\\}"
+    set report [regsub -all "$item, |, $item" $report {}]
+}
+write_file $copy/spec/values.csv $values
+write_file $copy/report.json $report
+set modes_pending [file join $cases datasheet_pending_modes.txt]
+set project_config [file join $root signoff cerastep.toml]
+lassign [generate [file join $scratch modes_out] $copy -pending $modes_pending -config $project_config] code output
+set text [expr {$code == 0 ? [read_file [file join $scratch modes_out datasheet.md]] : ""}]
+check "pending modes benches are accepted" {$code == 0}
+check "no modes rows left in the stripped report" {[llength [lmap row $modes_rows {
+    if {[string first "\"name\": \"$row\"" $report] < 0} continue
+    set row
+}]] == 0 && [string match {*"name": "range_typical"*"name": "gain_step_settle_corners"*} $report]}
+set line [table_line $text "supply current with pd high (uA)"]
+check "pending pd current shown as pending" {[cell $line 3] eq "-" && [cell $line 4] eq "pending"}
+check "pending fast_settle shown as not built" {[string match "*fast_settle bench is not built yet*" $text]
+    && [string match "*| row wake_up | pending |*" $text]}
+check "no modes plot without fast_settle_far" {![file exists [file join $scratch modes_out datasheet_modes.png]]
+    && ![string match "*datasheet_modes.png*" $text]}
+lassign [generate [file join $scratch modes_out] $copy -config $project_config] code output
+check "missing modes benches fail when not pending" {$code != 0 && [string match "*is not pending*" $output]}
 
 finish "datasheet tests: "

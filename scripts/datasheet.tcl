@@ -382,7 +382,7 @@ if {[catch {
     }
 
     # Power-down and fast-settling benches, or their pending rows
-    bench_built pd_current {pd_current_typical pd_current_corners}
+    set pd_built [bench_built pd_current {pd_current_typical pd_current_corners}]
     set wake_built [bench_built wake_up {wake_up}]
     set fast_built [bench_built fast_settle {fast_settle fast_settle_corners}]
     set far_built [bench_built fast_settle_far {fast_settle_far fast_settle_far_peak}]
@@ -776,8 +776,11 @@ if {[catch {
         "2. Lower pd." \
         "3. Lower settle 4 us after pd falls." ""
 
-    set text [list "The pd_current bench holds pd high at code 15 with the output loads in place and takes\
-        the mean supply current from a transient once the nodes have settled."]
+    set text {}
+    if {$pd_built} {
+        lappend text "The pd_current bench holds pd high at code 15 with the output loads in place and takes\
+            the mean supply current from a transient once the nodes have settled."
+    }
     if {$wake_built} {
         lappend text "The wake_up bench follows the wake-up sequence under a 1 MHz tone at code 15, step word\
             7, and times each line from the fall of pd. The gain has woken when its tone amplitude stays\
@@ -789,7 +792,7 @@ if {[catch {
             common mode at vcm, and releases settle 3 us later, once on a rising zero crossing of the 1 MHz\
             tone and once on its peak. The output level has settled when its one-period average stays\
             within [format %.3g [expr {1e3 * $fast_tolerance}]] mV of its final value, timed from the\
-            release, and the table gives the slower of the two changes. It runs at slow_cold with\
+            release, and the table gives the slower of the two changes. At slow_cold it runs with\
             mismatch only, so its slow_cold figures are in the second table."
     }
     if {$far_built} {
@@ -797,7 +800,12 @@ if {[catch {
             vdd - 0.3 V. The plot shows its 0 to 15 change at 0.3 V, released on a zero crossing, beside the\
             same change with settle low from the gain_step bench."
     }
-    lappend text "All are transistor figures of the whole circuit."
+    if {[llength $text]} {
+        lappend text "All are transistor figures of the whole circuit."
+    } else {
+        lappend text "The power-down and fast-settling benches are not built yet in this run, so their rows\
+            are pending."
+    }
     lappend doc [join $text] ""
     if {$far_built} {
         lappend doc "!\[Output level after a gain change from 0 to 15 with and without settle, input common mode\

@@ -298,7 +298,8 @@ check "no modes rows left in the stripped report" {[llength [lmap row $modes_row
 }]] == 0 && [string match {*"name": "range_typical"*"name": "gain_step_settle_corners"*} $report]}
 set line [table_line $text "supply current with pd high (uA)"]
 check "pending pd current shown as pending" {[cell $line 3] eq "-" && [cell $line 4] eq "pending"}
-check "pending fast_settle shown as not built" {[string match "*fast_settle bench is not built yet*" $text]
+check "pending fast_settle shown as not built" {[string match "*benches are not built yet in this run*" $text]
+    && [string match "*fast_settle bench is not built yet*" $text]
     && [string match "*| row wake_up | pending |*" $text]}
 check "no modes plot without fast_settle_far" {![file exists [file join $scratch modes_out datasheet_modes.png]]
     && ![string match "*datasheet_modes.png*" $text]}

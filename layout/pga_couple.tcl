@@ -13,7 +13,7 @@ namespace eval pga_couple {
     variable res_w 0.35         ;# narrowest res_high_po, least area for the resistance
     variable res_l 220.0        ;# four straight segments a string, 884 kOhm at tt
     variable settle_l 1.0       ;# RSP and RSN, 1.9 kOhm each, a full differential shunt with the switch
-    variable switch_w 40.0      ;# R_on under 0.5 kOhm at slow_cold
+    variable switch_w 20.0      ;# R_on near 1 kOhm at slow_cold, little junction load on the cell input
     variable switch_l 0.35
 
     # Routing

@@ -73,7 +73,7 @@ C {lab_pin.sym} 150 -270 0 0 {name=ls2 lab=sp}
 C {lab_pin.sym} 130 -300 0 0 {name=ls3 lab=vss}
 T {settle halves, 1.9 kOhm each, half of it the heads, the shortest the drawn pair passes DRC with, matched so that the release injects common mode only} 170 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=MS
-W=40
+W=20
 L=0.35
 nf=1
 mult=1
@@ -90,7 +90,7 @@ C {lab_pin.sym} 320 -330 0 0 {name=ls4 lab=sp}
 C {lab_pin.sym} 280 -300 0 0 {name=ls5 lab=settle_n}
 C {lab_pin.sym} 320 -270 0 0 {name=ls6 lab=sn}
 C {lab_pin.sym} 320 -300 0 0 {name=ls7 lab=vb}
-T {settle switch between the halves, its n-well on vb so that it has no body effect; W=40 keeps R_on under 0.5 kOhm at slow_cold, a full differential shunt} 340 -350 0 0 0.2 0.2 {}
+T {settle switch between the halves, its n-well on vb so that it has no body effect; W=20 keeps R_on near 1 kOhm at slow_cold, a full differential shunt, and its junctions load the cell input as little as that allows} 340 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 550 -300 0 0 {name=RSN W=0.35 L=1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 550 -330 0 0 {name=ls8 lab=yn}
 C {lab_pin.sym} 550 -270 0 0 {name=ls9 lab=sn}

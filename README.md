@@ -128,6 +128,8 @@ make check
 | step2 to step0 | input | step word, 0 gives 2 dB and 7 gives 3 dB per code |
 | load | input | the word latches are transparent while load is high |
 | rst_n | input | asynchronous clear, active low, to gain 0 and step 0 |
+| pd | input | power-down, active high. Every section is bypassed and the analog blocks draw no current, and the latched words are kept, so the gain returns when pd falls |
+| settle | input | fast recovery, active high. A switch across each coupling's two outputs clears the offset steps of a gain change. Both pins act at once, without a clock |
 
 ## Blocks
 
@@ -155,7 +157,8 @@ make check
 | `make layout` | draws pga_cell, pga_mux, pga_couple and pga_group4 in Magic into build/layout |
 | `make layout-png` | the picture of the drawn core, doc/pga_group4.png |
 | `make gains` | the gain table at the typical corner |
-| `make BENCH CORNER=C` | one bench at one corner: sweep, range, mismatch, passband, two_tone, noise, power, gain_step, startup, loop, step_dac, model |
+| `make BENCH CORNER=C` | one bench at one corner: sweep, range, mismatch, passband, two_tone, noise, power, gain_step, startup, loop, step_dac, model, pd_current, wake_up, fast_settle, fast_settle_far |
+| `make settle-pair` | each coupling's corner with settle open and closed at slow_cold and the settle switch's leakage at fast_hot, schematic |
 | `make im3-split CORNER=C` | IM3 of the last sections, the S1 mux and the buffer, each levelled to 50 mV per tone |
 | `make crossings` | the blocks' shortest benches at the crossings of the ranges, written to doc/crossings.md |
 | `make mismatch-long` | the mismatch bench with 200 samples at slow_cold, written to doc/crossings.md |

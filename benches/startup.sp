@@ -1,21 +1,27 @@
-Cerastep bias start-up from a supply ramp
+Cerastep bias start-up from a supply ramp and from power-down
 
-.param tramp=1u
+.param tramp=1u wake=0 tpd={tramp+1u}
 
-* Ramp the supply, the reference and the inputs from 0 V.
+* Ramp the supply, the reference and the inputs from 0 V, or hold them up when wake is 1.
 * The bias block has a supply source of its own so that its current can be read.
-vsupply vdd 0 pwl(0 0 {tramp} {vdd})
-vbias vdd_bias 0 pwl(0 0 {tramp} {vdd})
-vreference vref 0 pwl(0 0 {tramp} 1.2)
-vinput in_drive 0 pwl(0 0 {tramp} {vdd-0.8})
+vsupply vdd 0 pwl(0 {vdd*wake} {tramp} {vdd})
+vbias vdd_bias 0 pwl(0 {vdd*wake} {tramp} {vdd})
+vreference vref 0 pwl(0 {1.2*wake} {tramp} 1.2)
+vinput in_drive 0 pwl(0 {(vdd-0.8)*wake} {tramp} {vdd-0.8})
 rinp in_drive inp 50
 rinn in_drive inn 50
 
+* Hold pd high until tpd when wake is 1, with 1 ns edges through 1 kOhm
+vpd pd_drive 0 pwl(0 {vdd*wake} {tpd} {vdd*wake} {tpd+1n} 0)
+vpdn pd_n_drive 0 pwl(0 0 {tramp} {vdd*(1-wake)} {tpd} {vdd*(1-wake)} {tpd+1n} {vdd})
+rpd pd_drive pd 1k
+rpdn pd_n_drive pd_n 1k
+
 * Bias block, with vtop on the DAC supply
-xbias vdd_bias 0 vdd vcn vbn vcm vbuf iptat 0 vdd_bias bias_gm
+xbias vdd_bias 0 vdd vcn vbn vcm vbuf iptat pd pd_n bias_gm
 
 * Step DAC at word 7, selects through 1 kOhm
-xdac vdd 0 vref vbn iptat s0 s1 s2 s3 s4 s5 s6 s7 n0 n1 n2 n3 n4 n5 n6 n7 vcn 0 vdd step_dac
+xdac vdd 0 vref vbn iptat s0 s1 s2 s3 s4 s5 s6 s7 n0 n1 n2 n3 n4 n5 n6 n7 vcn pd pd_n step_dac
 rs0 s0 0 1k
 rs1 s1 0 1k
 rs2 s2 0 1k
@@ -63,15 +69,28 @@ rloadn outn 0 10k
 cloadp outp 0 2p
 cloadn outn 0 2p
 
+* Integrate with gear, because the trapezoidal rule rings for tens of microseconds after the 1 ns pd edge
+* and shows it as a false bias current.
+.options method=gear
+
 .control
 set worst = 0
+set ramps = ( 1e-6 100e-6 1e-6 )
+set wakes = ( 0 0 1 )
+set steps = ( 50n 50n 10n )
 
-* Run the fast and the slow ramp
-foreach ramp 1e-6 100e-6
-  alterparam tramp = $ramp
+* Run the fast and the slow ramp, then pd falling with the supply up
+foreach case 1 2 3
+  alterparam tramp = $ramps[$case]
+  alterparam wake = $wakes[$case]
   reset
-  let tstop = $ramp + 20e-6
-  tran 20n $&tstop 0 50n
+  if $wakes[$case] = 1
+    let start = $ramps[$case] + 1e-6
+  else
+    let start = $ramps[$case]
+  end
+  let tstop = start + 20e-6
+  tran 10n $&tstop 0 $steps[$case]
   let current = -i(vbias)
   let final = current[length(current) - 1]
 
@@ -80,12 +99,21 @@ foreach ramp 1e-6 100e-6
     let settle = 20
   else
     let outside = abs(current - final) gt 0.01 * abs(final)
-    let settle = vecmax(outside * time) * 1e6 - $ramp * 1e6
+    let settle = vecmax(outside * time) * 1e6 - start * 1e6
     if settle < 0
       let settle = 0
     end
   end
-  echo "ramp $ramp s: final $&final A, settled after $&settle us"
+
+* Time vcn the same way, against its final distance from the supply
+  let step = v(vdd) - v(vcn)
+  let step_final = step[length(step) - 1]
+  let away = abs(step - step_final) gt 0.01 * abs(step_final)
+  let vcn_settle = vecmax(away * time) * 1e6 - start * 1e6
+  if vcn_settle < 0
+    let vcn_settle = 0
+  end
+  echo "case $case (ramp $ramps[$case] s, wake $wakes[$case]): final $&final A, settled after $&settle us, vcn after $&vcn_settle us"
   if settle > $worst
     set worst = "$&settle"
   end

@@ -62,7 +62,7 @@ C {lab_pin.sym} 900 200 0 0 {name=l13 lab=vdd}
 T {three copy units, 10 uA} 920 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1220 200 0 0 {name=RREF W=2.85 L=1052 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1220 170 0 0 {name=l14 lab=t}
-C {lab_pin.sym} 1220 230 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 1220 230 0 0 {name=l15 lab=rref_bottom}
 C {lab_pin.sym} 1200 200 0 0 {name=l16 lab=vss}
 T {about 120 kOhm} 1260 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 200 0 0 {name=CC model=cap_mim_m3_1 W=30 L=33 MF=3 spiceprefix=X}
@@ -411,3 +411,80 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1300 0 0 {name=CVCN model=cap_mim_m3_1 W=3
 C {lab_pin.sym} 200 1270 0 0 {name=l110 lab=vcn}
 C {lab_pin.sym} 200 1330 0 0 {name=l111 lab=vdd}
 T {about 13.5 pF, pole under 1 MHz at every corner} 240 1240 0 0 0.2 0.2 {}
+T {Power-down} 200 1415 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1520 0 0 {name=MOFFG
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 1490 0 0 {name=l112 lab=vg}
+C {lab_pin.sym} 180 1520 0 0 {name=l113 lab=pd_n}
+C {lab_pin.sym} 220 1550 0 0 {name=l114 lab=vdd}
+C {lab_pin.sym} 220 1520 0 0 {name=l115 lab=vdd}
+T {turns the pass device and its copies off. Otherwise dac_amp's output keeps its last level on CC and they keep running with the string sink} 240 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 540 1520 0 0 {name=MOFFV
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 560 1490 0 0 {name=l116 lab=vcn}
+C {lab_pin.sym} 520 1520 0 0 {name=l117 lab=pd_n}
+C {lab_pin.sym} 560 1550 0 0 {name=l118 lab=vdd}
+C {lab_pin.sym} 560 1520 0 0 {name=l119 lab=vdd}
+T {pulls vcn to vdd. Holding vcn on CVCN with every tap open woke later (1.95 against 1.93 us after 2 us of power-down at tt), because the idle cells' outputs rise and drag the held vcn through the load gates, leaving 67 of its 162 mV} 580 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 1520 0 0 {name=MREFSW
+W=20
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 900 1490 0 0 {name=l120 lab=rref_bottom}
+C {lab_pin.sym} 860 1520 0 0 {name=l121 lab=pd_n}
+C {lab_pin.sym} 900 1550 0 0 {name=l122 lab=vss}
+C {lab_pin.sym} 900 1520 0 0 {name=l123 lab=vss}
+T {opens RREF so that t can wait at vdd. W=20 moves dV at word 7 by 0.03 mV at tt} 920 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1220 1520 0 0 {name=MOFFT
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1240 1490 0 0 {name=l124 lab=t}
+C {lab_pin.sym} 1200 1520 0 0 {name=l125 lab=pd_n}
+C {lab_pin.sym} 1240 1550 0 0 {name=l126 lab=vdd}
+C {lab_pin.sym} 1240 1520 0 0 {name=l127 lab=vdd}
+T {holds t at vdd, so that CC stays near its working charge and dac_amp need not recharge it on wake-up. vcn then settled 2.0 us after pd fell at tt and 3.2 us at slow_cold, against 3.1 and 4.8 us with t left to fall to vss} 1260 1460 0 0 0.2 0.2 {}

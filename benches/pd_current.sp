@@ -2,14 +2,13 @@ Cerastep supply current in power-down
 
 .include $ROOT/benches/dut.spice
 .include $ROOT/benches/words.spice
-.options klu
 .param code=15 word=7 vcm_in={vdd-0.8} tone_a=0 tone_f1=10meg tone_f2=11meg
 
 .control
 * Raise pd to the supply before the operating point
 let supply = @vsupply[dc]
 echo "pd raised to $&supply V"
-alter vpd dc = supply
+alter @vpd[pwl] = [ 0 $&supply 1 $&supply ]
 
 * Let the nodes settle, then average the supply current
 tran 5n 4u

@@ -204,22 +204,6 @@ foreach row {pd_current_typical pd_current_corners wake_up fast_settle fast_sett
 }
 put $root/datasheet_pending_modes.txt $text
 
-# Power-down rows for a configuration that does not define them yet
-put $root/datasheet_pd_rows.toml "
-\[\[spec\]\]
-name = \"pd_current_typical\"
-figure = \"pd_current.pd_current_ua\"
-max = 1
-unit = \"uA\"
-corners = \[\"tt\"\]
-
-\[\[spec\]\]
-name = \"pd_current_corners\"
-figure = \"pd_current.pd_current_ua\"
-max = 10
-unit = \"uA\"
-"
-
 # Mark the fixtures as generated, since JSON and CSV carry no comment
-put $root/datasheet_GENERATED.txt "datasheet_run/, datasheet_core/, datasheet_sweep/, the datasheet_pending lists and\ndatasheet_pd_rows.toml are written by tests/make_datasheet_fixtures.tcl. Edit the generator, not them.\n"
+put $root/datasheet_GENERATED.txt "datasheet_run/, datasheet_core/, datasheet_sweep/, and the datasheet_pending lists\nare written by tests/make_datasheet_fixtures.tcl. Edit the generator, not them.\n"
 puts "make_datasheet_fixtures: wrote the datasheet fixtures under $root"

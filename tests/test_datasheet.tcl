@@ -60,15 +60,11 @@ proc near {value expected} {
     return [expr {[string is double -strict $value] && abs($value - $expected) < 0.05}]
 }
 
-# Use the project's configuration, with the power-down rows added while it lacks them
+# Use a copy of the project's configuration
 set config [file join $scratch project signoff cerastep.toml]
 file mkdir [file dirname $config]
 file copy [file join $root signoff cerastep.limits.toml] [file dirname $config]
-set text [read_file [file join $root signoff cerastep.toml]]
-if {![string match {*name = "pd_current_typical"*} $text]} {
-    append text [read_file [file join $cases datasheet_pd_rows.toml]]
-}
-write_file $config $text
+write_file $config [read_file [file join $root signoff cerastep.toml]]
 
 # Line of a document table whose first cell is the label
 proc table_line {text label} {

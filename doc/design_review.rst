@@ -175,9 +175,8 @@ below was fixed at its cause, with no limit eased.
      - Two causes were found. Most of the time went to ``reset``, which every ``alterparam``
        needs and which re-reads every model (1.8 s of each 2.2 s step at tt). The benches now
        change the words by altering their sources, run no separate operating point ahead of
-       ``ac`` or ``noise``, and use the KLU solver (not in ``noise``, which it breaks). On the
-       extracted chain the tt sweep gave the same figures to the printed digit in 105 s with KLU
-       and 285 s without. range_mismatch has a bench of its own
+       ``ac`` or ``noise``. The tt sweep went from 285 s to 105 s, at first with the KLU
+       solver, which the modes work later dropped (below). range_mismatch has a bench of its own
        (range) with codes 0 and 15 at step words 0 and 7 only. Gmin stepping was traced by
        dropping node sets one by one from a converged solution: two nodes alone decide it, the
        pMOS cascode gate of the constant-gm core and the pass gate of the DAC's
@@ -186,11 +185,11 @@ below was fixed at its cause, with no limit eased.
        leakage defines, were tested too: the gain chain alone with ideal bias converges at code
        0 with no gmin stepping. A node set of these two nodes took the steps away at tt only,
        since their levels move by 0.3 V over the corners, so the benches keep gmin stepping and
-       the circuit is unchanged. One point of the tt sweep (code 10, step word 7) still fails
-       gmin and source stepping after the word change and falls back to ngspice's transient
-       operating point, which signoff notes. Its gain lies on the line of its neighbours (steps
-       of 2.98 and 2.96 dB on either side), and the same point converges by gmin stepping when
-       it is run alone.
+       the circuit is unchanged. One point of the tt sweep (code 10, step word 7) still failed
+       gmin and source stepping after the word change and fell back to ngspice's transient
+       operating point. The modes work traced that to the KLU solver: every bench now uses the
+       default solver, which converged at every point and was no slower, and the two loop nodes
+       get a node set a fixed drop below vdd (failures/transient-fallback-op.md).
      - .ci/run on a clean clone, whose time is recorded with each landing
    * - 16
      - A gain change from 0 to 15 kicks vcn by about 110 mV for 2 us and vbn by about 10 %, and the
@@ -262,9 +261,9 @@ finding has a run of the modes work, and the last finding came from those runs.
        input tone, 55 degrees from it, so a release on a zero crossing left a 7 mV step at tt
        that took 7.1 us to fall within 5 mV.
      - serious
-     - The settle pair is a full differential shunt: two 1.5 kOhm halves of res_high_po and a
-       pMOS of under 0.5 kOhm, so the corner rises several hundred times and the capacitor
-       follows its input. What a release leaves is then set by the plain corners: every
+     - The settle pair is a full differential shunt: two 1.9 kOhm halves of res_high_po and a
+       W=20 pMOS, so the corner rises several hundred times and the capacitor follows its
+       input. What a release leaves is then set by the plain corners: every
        coupling behind S8a sees its tone start afresh, and each adds a level step of its input
        tone times the ratio of its corner to 1 MHz. The six together leave about 6 mV, which
        still takes 1.3 to 1.5 us to fall within 5 mV. The three attempts are kept in

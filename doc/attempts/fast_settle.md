@@ -26,15 +26,18 @@ The switch's resistance changes by decades over 0.2 V of its gate, so the corner
 
 ## Attempt 3: a full differential shunt
 
-The halves shrank until the capacitor follows its input during settle: first W=0.35 L=1 with a W=20 switch (1.62 us at tt), then W=0.35 L=0.5 (1.5 kOhm each, most of it the heads) with W=40 switches (W=10 in out_couple), which is the design now. Wide halves of W=2.85 L=0.5 (200 Ohm) were tried as well and gave 1.36 us at tt, the same step within 0.2 mV, so the narrow halves were kept for the drawn pair.
+The halves shrank until each capacitor follows its input during settle. Every variant gave nearly the same step, so the settle figure no longer depends on the pair:
 
-| Corner | tt | slow_cold |
-|---|---|---|
-| settle_us, zero crossing | 1.53 | 1.30 |
-| level step across the release, zero crossing (mV) | 5.98 | 4.85 |
-| level step across the release, peak (mV) | 27.5 | 28.2 |
+| Halves | Switch (section couplings) | settle_us at tt | settle_us at slow_cold | step, zero crossing, tt (mV) |
+|---|---|---|---|---|
+| W=0.35 L=1 | W=20 | 1.62 | | 6.0 |
+| W=0.35 L=0.5 | W=40 | 1.53 | 1.30 | 5.98 |
+| W=2.85 L=0.5 (200 Ohm) | W=40 | 1.36 | 1.10 | 5.79 |
+| W=0.35 L=1 (1.9 kOhm), drawn | W=20 | 1.55 | | 5.9 |
 
-With the wide halves, a probe of S8a's coupling output showed 3.6 uV left there at the release, 0.6 mV at the output, and the step at the output hardly moved, so the shunt is no longer the cause. The rest is set by the plain corners. Every coupling behind S8a sees its tone start at the release, and a tone that starts abruptly on a high-pass of corner fc leaves a level step of its amplitude times fc / f. At 30 kHz and 1 MHz that is 3 % of each coupling's input tone, about 1.5 mV at the output from each of the four-cell couplings and from out_couple, some 6 mV in all, decaying with the plain time constants.
+The last line is the design now: L=1 is the shortest half that the drawn pair passes DRC with, and W=40 loaded the cell inputs enough to raise the tt range error to 1.86 % without settling any faster. With the wide halves, a probe of S8a's coupling output showed 3.6 uV left there at the release, 0.6 mV at the output, and the step at the output hardly moved, so the shunt is no longer the cause.
+
+The rest is set by the plain corners. Every coupling behind S8a sees its tone start at the release, and a tone that starts abruptly on a high-pass of corner fc leaves a level step of its amplitude times fc / f. At 30 kHz and 1 MHz that is 3 % of each coupling's input tone, about 1.5 mV at the output from each of the four-cell couplings and from out_couple, some 6 mV in all, decaying with the plain time constants.
 
 ## Why the row stays open
 

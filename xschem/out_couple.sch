@@ -14,72 +14,72 @@ C {iopin.sym} -400 -360 0 0 {name=p7 lab=settle_n sim_pinnumber=7}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CP model=cap_mim_m3_1 W=27 L=27 MF=4 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=yp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=ap}
-T {5.9 pF for a follower gate load near 0.2 pF, 1.8 MOhm} 20 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 150 0 0 0 {name=RP1 W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
+T {5.9 pF for a follower gate load near 0.2 pF, 0.88 MOhm, RC 5.2 us, half the first value, so that the last high-pass adds no slow lobe to the settling of a gain change} 20 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 150 0 0 0 {name=RP1 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 150 -30 0 0 {name=l3 lab=yp}
 C {lab_pin.sym} 150 30 0 0 {name=l4 lab=rp1}
 C {lab_pin.sym} 130 0 0 0 {name=l5 lab=vss}
-T {8 segments of 220 um, 1768 kOhm at tt} 170 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 150 100 0 0 {name=RP2 W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
+T {8 segments of 110 um, 884 kOhm at tt} 170 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 150 100 0 0 {name=RP2 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 150 70 0 0 {name=l6 lab=rp1}
 C {lab_pin.sym} 150 130 0 0 {name=l7 lab=rp2}
 C {lab_pin.sym} 130 100 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 150 200 0 0 {name=RP3 W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 150 200 0 0 {name=RP3 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 150 170 0 0 {name=l9 lab=rp2}
 C {lab_pin.sym} 150 230 0 0 {name=l10 lab=rp3}
 C {lab_pin.sym} 130 200 0 0 {name=l11 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 150 300 0 0 {name=RP4 W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 150 300 0 0 {name=RP4 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 150 270 0 0 {name=l12 lab=rp3}
 C {lab_pin.sym} 150 330 0 0 {name=l13 lab=rp4}
 C {lab_pin.sym} 130 300 0 0 {name=l14 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 150 400 0 0 {name=RP5 W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 150 400 0 0 {name=RP5 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 150 370 0 0 {name=l15 lab=rp4}
 C {lab_pin.sym} 150 430 0 0 {name=l16 lab=rp5}
 C {lab_pin.sym} 130 400 0 0 {name=l17 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 150 500 0 0 {name=RP6 W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 150 500 0 0 {name=RP6 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 150 470 0 0 {name=l18 lab=rp5}
 C {lab_pin.sym} 150 530 0 0 {name=l19 lab=rp6}
 C {lab_pin.sym} 130 500 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 150 600 0 0 {name=RP7 W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 150 600 0 0 {name=RP7 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 150 570 0 0 {name=l21 lab=rp6}
 C {lab_pin.sym} 150 630 0 0 {name=l22 lab=rp7}
 C {lab_pin.sym} 130 600 0 0 {name=l23 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 150 700 0 0 {name=RP8 W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 150 700 0 0 {name=RP8 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 150 670 0 0 {name=l24 lab=rp7}
 C {lab_pin.sym} 150 730 0 0 {name=l25 lab=vb}
 C {lab_pin.sym} 130 700 0 0 {name=l26 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CN model=cap_mim_m3_1 W=27 L=27 MF=4 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l27 lab=yn}
 C {lab_pin.sym} 400 30 0 0 {name=l28 lab=an}
-C {sky130_fd_pr/res_high_po.sym} 550 0 0 0 {name=RN1 W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 550 0 0 0 {name=RN1 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 550 -30 0 0 {name=l29 lab=yn}
 C {lab_pin.sym} 550 30 0 0 {name=l30 lab=rn1}
 C {lab_pin.sym} 530 0 0 0 {name=l31 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 550 100 0 0 {name=RN2 W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 550 100 0 0 {name=RN2 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 550 70 0 0 {name=l32 lab=rn1}
 C {lab_pin.sym} 550 130 0 0 {name=l33 lab=rn2}
 C {lab_pin.sym} 530 100 0 0 {name=l34 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 550 200 0 0 {name=RN3 W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 550 200 0 0 {name=RN3 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 550 170 0 0 {name=l35 lab=rn2}
 C {lab_pin.sym} 550 230 0 0 {name=l36 lab=rn3}
 C {lab_pin.sym} 530 200 0 0 {name=l37 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 550 300 0 0 {name=RN4 W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 550 300 0 0 {name=RN4 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 550 270 0 0 {name=l38 lab=rn3}
 C {lab_pin.sym} 550 330 0 0 {name=l39 lab=rn4}
 C {lab_pin.sym} 530 300 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 550 400 0 0 {name=RN5 W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 550 400 0 0 {name=RN5 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 550 370 0 0 {name=l41 lab=rn4}
 C {lab_pin.sym} 550 430 0 0 {name=l42 lab=rn5}
 C {lab_pin.sym} 530 400 0 0 {name=l43 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 550 500 0 0 {name=RN6 W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 550 500 0 0 {name=RN6 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 550 470 0 0 {name=l44 lab=rn5}
 C {lab_pin.sym} 550 530 0 0 {name=l45 lab=rn6}
 C {lab_pin.sym} 530 500 0 0 {name=l46 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 550 600 0 0 {name=RN7 W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 550 600 0 0 {name=RN7 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 550 570 0 0 {name=l47 lab=rn6}
 C {lab_pin.sym} 550 630 0 0 {name=l48 lab=rn7}
 C {lab_pin.sym} 530 600 0 0 {name=l49 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 550 700 0 0 {name=RN8 W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 550 700 0 0 {name=RN8 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 550 670 0 0 {name=l50 lab=rn7}
 C {lab_pin.sym} 550 730 0 0 {name=l51 lab=vb}
 C {lab_pin.sym} 530 700 0 0 {name=l52 lab=vss}

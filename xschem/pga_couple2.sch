@@ -14,40 +14,40 @@ C {iopin.sym} -400 -360 0 0 {name=p7 lab=settle_n sim_pinnumber=7}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CP model=cap_mim_m3_1 W=27 L=27 MF=8 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=yp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=ap}
-T {twice the four-cell capacitance and half its resistance, RC 5 us} 20 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 150 0 0 0 {name=RP1 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+T {twice the four-cell capacitance and a quarter of its resistance, RC 2.6 us, so that the couplings behind S4 add no slow lobe to the settling of a gain change} 20 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 150 0 0 0 {name=RP1 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 150 -30 0 0 {name=l3 lab=yp}
 C {lab_pin.sym} 150 30 0 0 {name=l4 lab=rp1}
 C {lab_pin.sym} 130 0 0 0 {name=l5 lab=vss}
-T {4 segments of 110 um, 442 kOhm at tt} 170 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 150 100 0 0 {name=RP2 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+T {4 segments of 55 um, 221 kOhm at tt} 170 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 150 100 0 0 {name=RP2 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 150 70 0 0 {name=l6 lab=rp1}
 C {lab_pin.sym} 150 130 0 0 {name=l7 lab=rp2}
 C {lab_pin.sym} 130 100 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 150 200 0 0 {name=RP3 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 150 200 0 0 {name=RP3 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 150 170 0 0 {name=l9 lab=rp2}
 C {lab_pin.sym} 150 230 0 0 {name=l10 lab=rp3}
 C {lab_pin.sym} 130 200 0 0 {name=l11 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 150 300 0 0 {name=RP4 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 150 300 0 0 {name=RP4 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 150 270 0 0 {name=l12 lab=rp3}
 C {lab_pin.sym} 150 330 0 0 {name=l13 lab=vb}
 C {lab_pin.sym} 130 300 0 0 {name=l14 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CN model=cap_mim_m3_1 W=27 L=27 MF=8 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l15 lab=yn}
 C {lab_pin.sym} 400 30 0 0 {name=l16 lab=an}
-C {sky130_fd_pr/res_high_po.sym} 550 0 0 0 {name=RN1 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 550 0 0 0 {name=RN1 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 550 -30 0 0 {name=l17 lab=yn}
 C {lab_pin.sym} 550 30 0 0 {name=l18 lab=rn1}
 C {lab_pin.sym} 530 0 0 0 {name=l19 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 550 100 0 0 {name=RN2 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 550 100 0 0 {name=RN2 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 550 70 0 0 {name=l20 lab=rn1}
 C {lab_pin.sym} 550 130 0 0 {name=l21 lab=rn2}
 C {lab_pin.sym} 530 100 0 0 {name=l22 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 550 200 0 0 {name=RN3 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 550 200 0 0 {name=RN3 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 550 170 0 0 {name=l23 lab=rn2}
 C {lab_pin.sym} 550 230 0 0 {name=l24 lab=rn3}
 C {lab_pin.sym} 530 200 0 0 {name=l25 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 550 300 0 0 {name=RN4 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 550 300 0 0 {name=RN4 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 550 270 0 0 {name=l26 lab=rn3}
 C {lab_pin.sym} 550 330 0 0 {name=l27 lab=vb}
 C {lab_pin.sym} 530 300 0 0 {name=l28 lab=vss}

@@ -2,6 +2,7 @@ Cerastep mismatch sample at the 3 dB step
 
 .include $ROOT/benches/dut.spice
 .include $ROOT/benches/words.spice
+.options klu
 .param code=0 word=7 vcm_in={vdd-0.8} tone_a=0 tone_f1=10meg tone_f2=11meg
 
 .control

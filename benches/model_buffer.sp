@@ -3,6 +3,7 @@ Cerastep model block run: output buffer into the filter load
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/model_bias.sp
+.options klu
 
 * output coupling and buffer with 2 pF and 10 kOhm a side
 rsource_p source_p inp 50

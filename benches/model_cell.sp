@@ -3,6 +3,7 @@ Cerastep model block run: one cell loaded by the next at every step word
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/model_bias.sp
+.options klu
 
 * input, cell enables and the cells' own ground, which the bench lifts to find the gain's
 * sensitivity to the rise that the shared ground wiring gives in the whole circuit

@@ -5,6 +5,7 @@ Cerastep model comparison: whole circuit at 1 MHz, every code at both step ends
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/dut.spice
 .include $ROOT/benches/words.spice
+.options klu
 .param code=0 word=0 vcm_in={vdd-0.8} tone_a=0 tone_f1=10meg tone_f2=11meg
 
 * Start the bias core's cascode gate and the DAC loop's pass gate at the levels that the block

@@ -3,6 +3,7 @@ Cerastep model block run: each coupling into its first cell at every step word, 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/model_bias.sp
+.options klu
 
 * cell enables and the settle switches' gate line through 1 kOhm, and a 0 V sense source in
 * the positive input of each coupling

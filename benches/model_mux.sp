@@ -3,6 +3,7 @@ Cerastep model block run: a mux passing its cells and bypassing them
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/model_bias.sp
+.options klu
 
 * select and its complement through 1 kOhm, passing the cells
 vselect select_drive 0 {vdd}

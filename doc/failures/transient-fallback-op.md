@@ -4,12 +4,12 @@ The whole-circuit benches start every analysis from an operating point of the fu
 
 ## Symptom
 
-In the tt sweep, one point (code 10, step word 7) failed direct Newton iteration, dynamic and true gmin stepping and source stepping, and ngspice fell back to its transient operating point, which signoff notes. Once the pd and settle pins were added, the power bench at tt fell back as well (`signoff sim signoff/cerastep.toml power --corner tt`), and its figure moved from 5.66 mW to 5.62 mW. The same deck, run alone at its operating point, fell back or converged by gmin stepping from one node set to the next, with no pattern that a node set explained.
+In the tt sweep, one point (code 10, step word 7) failed direct Newton iteration, dynamic and true gmin stepping and source stepping, and ngspice fell back to its transient operating point, which signoff notes. Once the pd and settle pins were added, the power bench at tt fell back as well (`signoff sim signoff/cerastep.toml power --corner tt`), and its figure moved from 5.66 mW to 5.62 mW, so a fallback point is not only slow but can be off.
 
 ## Cause
 
-The benches used the KLU solver. With the same deck and node sets, each operating point that fell back under KLU converged by dynamic gmin stepping under ngspice's default sparse solver (Sparse 1.3). Two sweeps at tt, run side by side on the schematic couplings, gave no fallback under Sparse 1.3 and gain figures that differ from KLU's by up to 0.006 dB (range at step word 7, 44.446 against 44.440 dB), so KLU also left some points converged to a slightly different solution. The two loop nodes that decide the iteration, the constant-gm core's pMOS cascode gate and the DAC loop's pass gate, still start from 0 V without a node set.
+Both loops with a zero-current state, the constant-gm core and the DAC's voltage-to-current loop, started from 0 V, and with the KLU solver the gmin and source stepping from there sometimes failed. The same deck at its operating point converged or fell back depending on which nodes were set, and under ngspice's default solver (Sparse 1.3) it converged every time, but a tt sweep then took 2.4 times as long.
 
 ## Fix
 
-Every bench now uses the default solver. On the same machine and load the tt sweep took 204 s with it and 219 s with KLU, and a transient bench (fast_settle at tt) 57 s against 68 s, so nothing is lost. benches/dut.spice gives the two loop nodes a node set a fixed drop below vdd (0.91 V and 1.07 V), which both hold within 0.1 V at every corner. The sign-off run's log shows no transient fallback.
+benches/dut.spice sets the constant-gm core's pMOS cascode gate and the DAC loop's pass gate a fixed drop below vdd (0.91 V and 1.07 V, their levels at tt), which is close enough at every corner for gmin stepping to finish. The benches keep KLU. With the node set the tt sweep converged at all 39 points without a fallback (89.6 s) and the power bench converged by gmin stepping. The sign-off run's logs are searched for the fallback before a landing.

@@ -123,6 +123,20 @@ proc plot::average {times values period} {
     return $result
 }
 
+# At most about 800 points of a level in us and mV, from a time origin and against a final value
+proc plot::level_rows {level origin final} {
+    set thin [expr {max(1, [llength $level] / 800)}]
+    set rows {}
+    set k 0
+    foreach pair $level {
+        if {$k % $thin == 0} {
+            lappend rows [list [expr {1e6 * ([lindex $pair 0] - $origin)}] [expr {1e3 * ([lindex $pair 1] - $final)}]]
+        }
+        incr k
+    }
+    return $rows
+}
+
 # Output level (tone averaged out) and vcn after a gain change, each against its final value
 proc plot::settling {folder records switch period tolerance} {
     set band [expr {1e3 * $tolerance}]
@@ -136,19 +150,8 @@ proc plot::settling {folder records switch period tolerance} {
             lappend times $t; lappend output $o; lappend vcn $c
         }
         set level [average $times $output $period]
-        set final [lindex $level end 1]
-        set thin [expr {max(1, [llength $level] / 800)}]
-        set rows {}
-        set k 0
-        foreach pair $level {
-            if {$k % $thin == 0} {
-                lappend rows [list [expr {1e6 * ([lindex $pair 0] - $switch)}] \
-                    [expr {1e3 * ([lindex $pair 1] - $final)}]]
-            }
-            incr k
-        }
         set data [file join $folder settle_output_$index.dat]
-        write_data $data $rows
+        write_data $data [level_rows $level $switch [lindex $level end 1]]
         lappend output_series "\"$data\" using 1:2 with lines lw 1.5 lc rgb \"[colour $index]\" title \"$label\" noenhanced"
 
         set final [lindex $vcn end]
@@ -192,19 +195,9 @@ proc plot::modes {folder records switch release period tolerance} {
             lappend output [lindex $row 1]
         }
         set level [average $times $output $period]
-        set final [lindex $level end 1]
-        set thin [expr {max(1, [llength $level] / 800)}]
-        set rows {}
-        set k 0
-        foreach pair $level {
-            if {$k % $thin == 0} {
-                lappend rows [list [expr {1e6 * [lindex $pair 0]}] [expr {1e3 * ([lindex $pair 1] - $final)}]]
-            }
-            incr k
-        }
         set end [expr {max($end, 1e6 * [lindex $times end])}]
         set data [file join $folder modes_$index.dat]
-        write_data $data $rows
+        write_data $data [level_rows $level 0.0 [lindex $level end 1]]
         lappend series "\"$data\" using 1:2 with lines lw 1.5 lc rgb \"[colour $index]\" title \"$label\" noenhanced"
         incr index
     }

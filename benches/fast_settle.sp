@@ -6,7 +6,6 @@ Cerastep fast settling after a gain change, input common mode at vcm
 .param code_from=0 code_to=15 release=5u hold=3u switch={release-hold}
 
 .include $ROOT/benches/word_change.spice
-.options klu
 
 * settle raised with the word change and released after the hold
 vpd pd_drive 0 0

@@ -5,7 +5,6 @@ Cerastep gain change under a tone
 .param code_from=0 code_to=15 switch=2u span=62u
 
 .include $ROOT/benches/word_change.spice
-.options klu
 
 * power-down and fast settling off
 vpd pd_drive 0 0

@@ -2,7 +2,6 @@ Cerastep supply power at maximum gain
 
 .include $ROOT/benches/dut.spice
 .include $ROOT/benches/words.spice
-.options klu
 .param code=15 word=7 vcm_in={vdd-0.8} tone_a=0 tone_f1=10meg tone_f2=11meg
 
 .control

@@ -2,7 +2,6 @@ Cerastep wake-up from power-down under a tone
 
 .include $ROOT/benches/dut.spice
 .include $ROOT/benches/words.spice
-.options klu
 
 .param code=15 word=7 vcm_in={vdd-0.8} tone_a=0.15m tone_f1=1meg tone_f2=1meg
 

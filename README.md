@@ -13,6 +13,11 @@ two 4-cell sections). Bit k of the gain word enables the group of 2^k cells and 
 bypasses it and powers it down, so power rises with the code. Each section starts with its own
 cap_mim_m3_1 coupling, biased at vcm through res_high_po, and ends in a mux.
 
+Two mode pins serve a receiver that duty-cycles its baseband and runs an AGC loop. pd powers the
+analog blocks down, opening every path from vdd to vss, and keeps the latched words, so the gain
+returns when pd falls. settle closes a switch across each coupling's two outputs, so that the offset
+steps of a gain change are cleared while it is high.
+
 The four-cell section pga_group4 is drawn in Magic: four pga_cell with common-centroid input
 pairs, one pga_mux and one pga_couple, DRC and LVS clean. Every gain row simulates the extracted
 pga_cell, pga_mux and pga_couple in every chain position, and the other blocks as schematics.
@@ -38,30 +43,42 @@ current, so that the cells' supply drop does not change dV.
 ## Results
 
 Every figure below is from `make signoff`, which runs `signoff run` on signoff/pga_group4.toml and
-signoff/cerastep.toml. Both end in SIGNOFF PASS. pga_cell, pga_mux and pga_couple are simulated from
+signoff/cerastep.toml. pga_group4 ends in SIGNOFF PASS, and cerastep in SIGNOFF OPEN, whose only open rows
+are the two fast-settling rows below. pga_cell, pga_mux and pga_couple are simulated from
 their extracted layout (capacitance only) in every chain position, and every other block from its
 schematic. The table gives the typical corner and the worst of tt, slow_cold, slow_hot and fast_hot.
 Every corner, the mismatch statistics, the settling transients and the model's parameters are in the
 datasheet, [doc/datasheet.md](doc/datasheet.md), which `make datasheet` generates from the same run.
 A single figure is reproduced with `make BENCH CORNER=...`, for example `make sweep CORNER=slow_cold`.
 
+The table and the datasheet come from `make signoff` on commit 9f78122, transistor level with the drawn
+leaves extracted. That run found gain_step_settle at 51.8 us in three of its ten mismatch samples, so the
+couplings behind S4 were then given shorter time constants (doc/failures/gain-step-mismatch-lobe.md). On
+the committed design, single-bench runs (`make BENCH CORNER=...`) give gain_step_settle 12.0 to 37.8 us
+over the same ten samples, the lower -3 dB point 111.2 kHz at tt and 136.9 kHz at fast_hot, and a range
+error of 1.73% at tt. The next sign-off run renews every figure here.
+
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| range error, worse step end (range_typical, range_corners) | 2% at tt, 15% | 1.39% | 9.17% (slow_hot) |
-| deviation from the best-fit line (linearity) | 1.0 dB | 0.051 dB | 0.093 dB (slow_hot) |
-| step error from the mean step (stretch row) | 0.15 dB | 0.041 dB | 0.119 dB (slow_cold) |
-| lower -3 dB point at code 15, step word 7 | 200 kHz or less | 74.6 kHz | 91.7 kHz (fast_hot) |
-| upper -3 dB point at code 15, step word 7 | 20 MHz or more | 39.0 MHz | 30.9 MHz (slow_cold) |
-| IM3 at 50 mV per tone out, 10 and 11 MHz | -30 dBc or less | -40.8 dBc | -33.1 dBc (slow_cold) |
+| range error, worse step end (range_typical, range_corners) | 2% at tt, 15% | 1.69% | 9.52% (slow_cold) |
+| deviation from the best-fit line (linearity) | 1.0 dB | 0.053 dB | 0.095 dB (slow_hot) |
+| step error from the mean step (stretch row) | 0.15 dB | 0.048 dB | 0.125 dB (slow_cold) |
+| lower -3 dB point at code 15, step word 7 | 200 kHz or less | 74.4 kHz | 91.4 kHz (fast_hot) |
+| upper -3 dB point at code 15, step word 7 | 20 MHz or more | 38.6 MHz | 30.5 MHz (slow_cold) |
+| IM3 at 50 mV per tone out, 10 and 11 MHz | -30 dBc or less | -40.7 dBc | -33.1 dBc (slow_cold) |
 | input-referred noise at 1 MHz, code 15 | 15 nV/rtHz at tt | 11.8 nV/rtHz | 14.2 nV/rtHz (slow_hot, stretch row) |
 | power at code 15, buffer included | 9 mW at tt | 5.66 mW | 8.73 mW (fast_hot, stretch row) |
-| step DAC loop phase margin | 60 deg or more | 80.7 deg | 73.3 deg (fast_hot) |
-| bias start-up, worse of 1 us and 100 us ramps | 10 us | 0.60 us | 1.02 us (slow_cold) |
-| output settling after a gain change (gain_step_settle) | 40 us | 3.2 us | 35.7 us (slow_cold, 10 mismatch samples) |
-| model against transistors at 1 MHz, every code, both step ends (model_agreement) | 0.3 dB | 0.032 dB | 0.065 dB (fast_hot) |
+| step DAC loop phase margin | 60 deg or more | 80.7 deg | 73.2 deg (fast_hot) |
+| bias start-up, worst of 1 us and 100 us ramps and pd falling | 10 us | 0.86 us | 1.28 us (slow_cold) |
+| output settling after a gain change (gain_step_settle) | 40 us | 3.1 us | 51.8 us (slow_cold sample 5, 10 mismatch samples), 37.8 us after the fix below |
+| model against transistors at 1 MHz, every code, both step ends (model_agreement) | 0.3 dB | 0.031 dB | 0.065 dB (fast_hot) |
+| supply current with pd high, code 15, output loads in place (pd_current_typical, pd_current_corners) | 1 uA at tt, 10 uA | 3.2 nA | 44.2 nA (fast_hot) |
+| gain within 0.2 dB and output level within 5 mV after pd falls (wake_up) | 20 us | 9.0 us | 14.9 us (slow_hot) |
+| output level within 5 mV after settle falls on a zero crossing, input common mode at vcm (fast_settle, fast_settle_corners, open) | 1 us | 1.55 us | 2.42 us (slow_cold sample 6, mismatch) |
+| the same at 0.3 V and vdd - 0.3 V input common mode, zero crossing and peak (fast_settle_far, fast_settle_far_peak) | 40 us | 9.2 us | 12.1 us (fast_hot) |
 
 Mismatch runs at slow_cold, 30 samples with fixed seeds: all 30 monotonic, worst single-step error
-0.255 dB (limit 0.5 dB), worst output offset at code 15 2.46 mV (limit 60 mV), worst range error
+0.259 dB (limit 0.5 dB), worst output offset at code 15 2.93 mV (limit 60 mV), worst range error
 12.6% (range_mismatch, limit 15%). The 200-sample run of `make mismatch-long` and the blocks'
 benches at the crossings of the supply, temperature and passive ranges (`make crossings`) are in
 doc/crossings.md.
@@ -69,21 +86,27 @@ doc/crossings.md.
 The control logic has no failed check in the self-checking bench around the model and no unknown
 output after reset in the mapped netlist. Routed by the stock flow and timed for a 10 MHz word rate
 with a 5% derate, its worst setup slack is 9.39 ns and its worst hold slack 0.27 ns over the slow and
-fast corners, with no routing or antenna violation. All four planted faults are caught: the start-up
+fast corners, with no routing or antenna violation. All five planted faults are caught: the start-up
 gate (bias_startup), S2's swapped mux selects (model_agreement), the input-pair finger in the layout
-(LVS of pga_group4) and the step decoder off by one (logic_bench).
+(LVS of pga_group4), the step decoder off by one (logic_bench) and the switch on RBUF's top driven by
+pd's complement (pd_current_typical).
 
 The drawn core, `signoff run signoff/pga_group4.toml`, on its extracted netlist:
 
 | Check or row | Limit | Figure |
 |---|---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no error | clean |
-| LVS against the section netlist | match | 50 devices and 12 ports match |
-| section gain at 1 MHz, step word 7, real bias and DAC, next section as load (section_gain) | 11.4 to 12.6 dB | 11.75 to 11.80 dB over tt, slow_cold and fast_hot |
+| LVS against the section netlist | match | 53 devices and 13 ports match |
+| section gain at 1 MHz, step word 7, real bias and DAC, next section as load (section_gain) | 11.4 to 12.6 dB | 11.72 to 11.77 dB over tt, slow_cold and fast_hot |
 | area | | 35,300 um2 (407 by 87 um) |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A row or part that is not met
-or not built would stand in signoff/pending, which `make pending` prints. The list is empty.
+or not built stands in signoff/pending, which `make pending` prints. It holds fast_settle and
+fast_settle_corners. With settle released on a zero crossing of a 1 MHz tone, the tone restarts behind
+S8a and each later coupling leaves a level step of a few percent of its tone, which decays with its
+plain time constant, so the output level takes about 1.5 us, not 1 us, to come within 5 mV. Three
+recorded attempts are in doc/attempts/fast_settle.md. Release settle during a quiet input, or allow
+the time in the table.
 
 ![Gain against code at every corner, both step ends](doc/datasheet_gain.png)
 
@@ -137,16 +160,16 @@ make check
 |---|---|---|
 | pga_cell | xschem/pga_cell.sch, layout/pga_cell.tcl | input pair, loads, tail on vbn (180 uA at tt) with a series switch on en |
 | pga_mux | xschem/pga_mux.sch, layout/pga_mux.tcl | low-threshold transmission gates that pick the cells or the section input |
-| pga_couple, pga_couple2, pga_couple1 | xschem/, layout/pga_couple.tcl | 5.9, 11.8 and 23.6 pF a side, 884, 442 and 221 kOhm to vcm. pga_couple is drawn, and the two others carry wire estimates taken from its extraction |
-| out_couple | xschem/out_couple.sch | couples S1 to the buffer, biased at vbuf |
+| pga_couple, pga_couple2, pga_couple1 | xschem/, layout/pga_couple.tcl | 5.9, 11.8 and 23.6 pF a side, 884, 221 and 110 kOhm to vcm, and the settle pair (two 1.9 kOhm halves and a pMOS on settle_n) from yp to yn. pga_couple is drawn, and the two others carry wire estimates taken from its extraction |
+| out_couple | xschem/out_couple.sch | couples S1 to the buffer, 884 kOhm to vbuf, with its own settle pair |
 | out_buffer | xschem/out_buffer.sch | nfet_01v8_lvt source followers, each in its own p-well on deep n-well with the body on its source, with 200 uA sinks |
-| bias_gm | xschem/bias_gm.sch | constant-gm core, start-up, vbn, iptat, vbuf and the vcm replica |
-| step_dac, dac_amp | xschem/ | voltage-to-current loop, cascoded sinks, tap string and switches |
+| bias_gm | xschem/bias_gm.sch | constant-gm core, start-up, vbn, iptat, vbuf and the vcm replica. In power-down the core is held off with its start-up disabled, and RBUF's top is opened with vbuf pulled to vss |
+| step_dac, dac_amp | xschem/ | voltage-to-current loop, cascoded sinks, tap string and switches. In power-down the pass gate and vcn are pulled to vdd and R_ref is opened |
 | pga_group4, pga_group2, pga_group1 | spice/ | one section each: coupling, cells and mux |
 | pga_group4 layout | layout/pga_group4.tcl | the drawn section: the three leaves abutted, bypass lines on metal 3, ports labelled |
 | cerastep | spice/cerastep.spice | the whole circuit with supply-wiring estimates |
-| cerastep_ctrl | rtl/cerastep_ctrl.sv | latches and decoder, mapped to sky130_fd_sc_hd by `make ctrl` |
-| cerastep_model | model/cerastep_model.sv | real-number SystemVerilog model around the RTL of cerastep_ctrl, with its parameters read from a file that the model bench's block runs write |
+| cerastep_ctrl | rtl/cerastep_ctrl.sv | latches and decoder, mapped to sky130_fd_sc_hd by `make ctrl`. pd clears the section enables and keeps the words, and pd and settle pass to the analog blocks with their complements |
+| cerastep_model | model/cerastep_model.sv | real-number SystemVerilog model around the RTL of cerastep_ctrl, with its parameters read from a file that the model bench's block runs write. pd holds the outputs at their common mode with every section bypassed, and settle raises each coupling's corner by the ratio that the block runs measure |
 | flow | flow/, scripts/flow.tcl | cerastep_ctrl through the stock OpenROAD flow on sky130hd, load timed as the latch enable at 10 MHz |
 
 ## Make targets
@@ -171,6 +194,7 @@ make check
 | `make datasheet` | doc/datasheet.md and its plots from the last sign-off run and the model sweep |
 | `make check` | build, test, sign-off, the datasheet and the open items, as CI runs it |
 
-Design notes are in doc/: the review of the plan and of the first cut (design_review.rst), the
-crossings and the long mismatch run (crossings.md), the recorded attempts at IM3 and at the model's
-agreement (attempts/) and one note for each design failure met so far (failures/).
+Design notes are in doc/: the review of the plan, of the first cut and of the modes plan
+(design_review.rst), the crossings and the long mismatch run (crossings.md), the recorded attempts at
+IM3, at the model's agreement and at fast settling (attempts/) and one note for each design failure met
+so far (failures/).

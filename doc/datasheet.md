@@ -18,6 +18,8 @@ Fifteen identical nMOS-only gain cells form five sections (S8a, S8b, S4, S2 and 
 | step2 to step0 | input | step word, CMOS levels: 0 gives 2 dB and 7 gives 3 dB per code |
 | load | input | word latches are transparent while load is high and hold while it is low |
 | rst_n | input | asynchronous clear, active low, to gain code 0 and step word 0 |
+| pd | input | power-down, active high. Every section is bypassed and the analog blocks draw no current, while the word latches keep their contents |
+| settle | input | fast settling, active high. A switched resistor across the two outputs of each coupling raises its differential corner, so offset steps decay quickly |
 
 ## Operating conditions
 
@@ -34,7 +36,7 @@ To change the gain, you present both words and pulse load high. The latches are 
 
 ## How the figures were made
 
-Unless a table says otherwise, every figure is from the whole-circuit sign-off run `signoff run signoff/cerastep.toml` (`make signoff`), which left its results in build/signoff/cerastep and ended in SIGNOFF PASS. Each table names its bench, and `make BENCH CORNER=C` repeats one bench at one corner. Figures marked as the model's come from the real-number SystemVerilog model in Icarus, whose parameters are taken from block runs at the same corner.
+Unless a table says otherwise, every figure is from the whole-circuit sign-off run `signoff run signoff/cerastep.toml` (`make signoff`), which left its results in build/signoff/cerastep and ended in SIGNOFF FAIL. Each table names its bench, and `make BENCH CORNER=C` repeats one bench at one corner. Figures marked as the model's come from the real-number SystemVerilog model in Icarus, whose parameters are taken from block runs at the same corner.
 
 The transistor figures simulate pga_cell, pga_couple and pga_mux from their extracted layout (capacitance only) in every chain position, and bias_gm, dac_amp, out_buffer, out_couple, pga_couple1, pga_couple2, step_dac and the control logic's standard cells from their schematics, as the netlists of the run show.
 
@@ -59,61 +61,61 @@ Gain in dB, transistors, sweep bench:
 
 | Code | tt, word 0 | tt, word 7 | slow_cold, word 0 | slow_cold, word 7 | slow_hot, word 0 | slow_hot, word 7 | fast_hot, word 0 | fast_hot, word 7 |
 |---|---|---|---|---|---|---|---|---|
-| 0 | -0.47 | -0.47 | -0.63 | -0.63 | -0.55 | -0.55 | -0.44 | -0.44 |
-| 1 | 1.56 | 2.49 | 1.21 | 2.33 | 1.32 | 2.19 | 1.78 | 2.51 |
-| 2 | 3.58 | 5.44 | 3.09 | 5.32 | 3.19 | 4.93 | 3.99 | 5.46 |
-| 3 | 5.60 | 8.40 | 4.91 | 8.27 | 5.04 | 7.66 | 6.19 | 8.41 |
-| 4 | 7.60 | 11.34 | 6.70 | 11.18 | 6.86 | 10.36 | 8.38 | 11.34 |
-| 5 | 9.61 | 14.30 | 8.53 | 14.12 | 8.71 | 13.09 | 10.57 | 14.29 |
-| 6 | 11.63 | 17.27 | 10.38 | 17.09 | 10.56 | 15.84 | 12.78 | 17.25 |
-| 7 | 13.64 | 20.23 | 12.19 | 20.03 | 12.39 | 18.56 | 14.96 | 20.20 |
-| 8 | 15.60 | 23.15 | 13.89 | 22.85 | 14.16 | 21.23 | 17.11 | 23.12 |
-| 9 | 17.60 | 26.11 | 15.72 | 25.80 | 15.99 | 23.96 | 19.29 | 26.07 |
-| 10 | 19.62 | 29.09 | 17.59 | 28.79 | 17.84 | 26.71 | 21.47 | 29.03 |
-| 11 | 21.62 | 32.05 | 19.41 | 31.72 | 19.65 | 29.44 | 23.64 | 31.98 |
-| 12 | 23.60 | 35.00 | 21.18 | 34.63 | 21.44 | 32.15 | 25.80 | 34.93 |
-| 13 | 25.59 | 37.97 | 22.99 | 37.56 | 23.25 | 34.87 | 27.95 | 37.88 |
-| 14 | 27.59 | 40.94 | 24.83 | 40.52 | 25.06 | 37.61 | 30.11 | 40.83 |
-| 15 | 29.57 | 43.90 | 26.64 | 43.45 | 26.86 | 40.33 | 32.26 | 43.78 |
+| 0 | -0.48 | -0.48 | -0.64 | -0.64 | -0.55 | -0.55 | -0.45 | -0.45 |
+| 1 | 1.54 | 2.47 | 1.19 | 2.31 | 1.30 | 2.17 | 1.76 | 2.49 |
+| 2 | 3.56 | 5.42 | 3.07 | 5.30 | 3.17 | 4.91 | 3.96 | 5.43 |
+| 3 | 5.57 | 8.37 | 4.89 | 8.24 | 5.01 | 7.63 | 6.16 | 8.37 |
+| 4 | 7.55 | 11.29 | 6.66 | 11.13 | 6.82 | 10.32 | 8.33 | 11.29 |
+| 5 | 9.56 | 14.25 | 8.48 | 14.07 | 8.66 | 13.04 | 10.52 | 14.24 |
+| 6 | 11.57 | 17.21 | 10.32 | 17.03 | 10.51 | 15.78 | 12.71 | 17.19 |
+| 7 | 13.57 | 20.16 | 12.13 | 19.96 | 12.33 | 18.50 | 14.89 | 20.13 |
+| 8 | 15.52 | 23.06 | 13.82 | 22.78 | 14.08 | 21.15 | 17.02 | 23.03 |
+| 9 | 17.52 | 26.02 | 15.64 | 25.72 | 15.90 | 23.87 | 19.19 | 25.97 |
+| 10 | 19.53 | 28.99 | 17.51 | 28.70 | 17.75 | 26.62 | 21.37 | 28.93 |
+| 11 | 21.52 | 31.95 | 19.31 | 31.63 | 19.55 | 29.34 | 23.53 | 31.87 |
+| 12 | 23.48 | 34.88 | 21.07 | 34.52 | 21.33 | 32.03 | 25.67 | 34.80 |
+| 13 | 25.47 | 37.84 | 22.88 | 37.44 | 23.13 | 34.75 | 27.82 | 37.74 |
+| 14 | 27.46 | 40.81 | 24.71 | 40.39 | 24.94 | 37.48 | 29.97 | 40.69 |
+| 15 | 29.44 | 43.76 | 26.51 | 43.32 | 26.73 | 40.20 | 32.11 | 43.63 |
 
 Gain in dB at code 15 against the step word, transistors, sweep bench:
 
 | Step word | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| 0 | 29.57 | 26.64 | 26.86 | 32.26 |
-| 1 | 31.61 | 29.18 | 28.77 | 33.87 |
-| 2 | 33.66 | 31.69 | 30.69 | 35.49 |
-| 3 | 35.71 | 34.15 | 32.62 | 37.12 |
-| 4 | 37.76 | 36.56 | 34.55 | 38.77 |
-| 5 | 39.81 | 38.92 | 36.47 | 40.43 |
-| 6 | 41.86 | 41.21 | 38.40 | 42.10 |
-| 7 | 43.90 | 43.45 | 40.33 | 43.78 |
+| 0 | 29.44 | 26.51 | 26.73 | 32.11 |
+| 1 | 31.48 | 29.06 | 28.64 | 33.72 |
+| 2 | 33.52 | 31.56 | 30.56 | 35.34 |
+| 3 | 35.57 | 34.02 | 32.49 | 36.97 |
+| 4 | 37.62 | 36.43 | 34.41 | 38.62 |
+| 5 | 39.67 | 38.79 | 36.34 | 40.28 |
+| 6 | 41.72 | 41.08 | 38.27 | 41.95 |
+| 7 | 43.76 | 43.32 | 40.20 | 43.63 |
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
 | step words rise monotonically (1 = yes) | step_word_monotonic | at least 1 | 1 | 1 | 1 | 1 | met |
-| worst step word from seven equal steps (dB) | step_word_error | at most 0.5 dB | 0.009 | 0.322 | 0.014 | 0.073 | met |
+| worst step word from seven equal steps (dB) | step_word_error | at most 0.5 dB | 0.009 | 0.321 | 0.014 | 0.072 | met |
 
 The full sweep of all 8 step words and 16 codes comes from the model (`make model-sweep`, build/model_sweep/tt.txt, parameters from the model bench at tt). Gain in dB at 1 MHz, model:
 
 | Code | word 0 | word 1 | word 2 | word 3 | word 4 | word 5 | word 6 | word 7 |
 |---|---|---|---|---|---|---|---|---|
-| 0 | -0.46 | -0.46 | -0.46 | -0.46 | -0.46 | -0.46 | -0.46 | -0.46 |
-| 1 | 1.56 | 1.69 | 1.83 | 1.96 | 2.09 | 2.23 | 2.36 | 2.49 |
-| 2 | 3.58 | 3.85 | 4.11 | 4.38 | 4.65 | 4.92 | 5.18 | 5.45 |
-| 3 | 5.60 | 6.00 | 6.40 | 6.80 | 7.20 | 7.60 | 8.01 | 8.41 |
-| 4 | 7.60 | 8.13 | 8.66 | 9.20 | 9.74 | 10.27 | 10.81 | 11.34 |
-| 5 | 9.61 | 10.28 | 10.95 | 11.62 | 12.29 | 12.96 | 13.63 | 14.31 |
-| 6 | 11.63 | 12.43 | 13.24 | 14.04 | 14.85 | 15.66 | 16.47 | 17.28 |
-| 7 | 13.63 | 14.57 | 15.51 | 16.46 | 17.40 | 18.35 | 19.29 | 20.24 |
-| 8 | 15.59 | 16.67 | 17.75 | 18.83 | 19.91 | 20.99 | 22.07 | 23.15 |
-| 9 | 17.60 | 18.81 | 20.02 | 21.24 | 22.46 | 23.68 | 24.90 | 26.12 |
-| 10 | 19.61 | 20.96 | 22.32 | 23.67 | 25.03 | 26.39 | 27.75 | 29.10 |
-| 11 | 21.61 | 23.09 | 24.59 | 26.08 | 27.58 | 29.08 | 30.57 | 32.07 |
-| 12 | 23.59 | 25.21 | 26.84 | 28.48 | 30.11 | 31.75 | 33.39 | 35.02 |
-| 13 | 25.57 | 27.34 | 29.11 | 30.89 | 32.66 | 34.44 | 36.21 | 37.98 |
-| 14 | 27.57 | 29.47 | 31.39 | 33.30 | 35.22 | 37.13 | 39.05 | 40.96 |
-| 15 | 29.55 | 31.60 | 33.65 | 35.70 | 37.76 | 39.82 | 41.88 | 43.93 |
+| 0 | -0.47 | -0.47 | -0.47 | -0.47 | -0.47 | -0.47 | -0.47 | -0.47 |
+| 1 | 1.55 | 1.68 | 1.81 | 1.94 | 2.08 | 2.21 | 2.34 | 2.48 |
+| 2 | 3.56 | 3.83 | 4.09 | 4.36 | 4.63 | 4.89 | 5.16 | 5.43 |
+| 3 | 5.57 | 5.97 | 6.37 | 6.77 | 7.17 | 7.58 | 7.98 | 8.38 |
+| 4 | 7.55 | 8.08 | 8.62 | 9.15 | 9.69 | 10.23 | 10.76 | 11.30 |
+| 5 | 9.56 | 10.23 | 10.89 | 11.57 | 12.24 | 12.91 | 13.58 | 14.25 |
+| 6 | 11.57 | 12.37 | 13.18 | 13.99 | 14.79 | 15.60 | 16.41 | 17.22 |
+| 7 | 13.57 | 14.51 | 15.45 | 16.39 | 17.34 | 18.28 | 19.23 | 20.17 |
+| 8 | 15.51 | 16.59 | 17.67 | 18.75 | 19.83 | 20.91 | 21.99 | 23.07 |
+| 9 | 17.51 | 18.72 | 19.94 | 21.15 | 22.37 | 23.59 | 24.81 | 26.03 |
+| 10 | 19.52 | 20.87 | 22.22 | 23.58 | 24.94 | 26.29 | 27.65 | 29.01 |
+| 11 | 21.51 | 22.99 | 24.49 | 25.98 | 27.48 | 28.97 | 30.47 | 31.96 |
+| 12 | 23.47 | 25.10 | 26.73 | 28.36 | 30.00 | 31.63 | 33.27 | 34.90 |
+| 13 | 25.45 | 27.22 | 28.99 | 30.76 | 32.54 | 34.31 | 36.09 | 37.86 |
+| 14 | 27.44 | 29.34 | 31.26 | 33.17 | 35.09 | 37.00 | 38.92 | 40.83 |
+| 15 | 29.41 | 31.46 | 33.51 | 35.57 | 37.62 | 39.68 | 41.74 | 43.79 |
 
 ## Step accuracy and range
 
@@ -121,13 +123,13 @@ The range is the gain at code 15 minus that at code 0, held against 30 dB at ste
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| range at step word 0 (dB) |  |  | 30.04 | 27.26 | 27.40 | 32.70 |  |
-| range at step word 7 (dB) |  |  | 44.37 | 44.07 | 40.87 | 44.22 |  |
-| mean step at step word 0 (dB) |  |  | 2.003 | 1.817 | 1.827 | 2.180 |  |
-| mean step at step word 7 (dB) |  |  | 2.958 | 2.938 | 2.725 | 2.948 |  |
-| range error, worse end (%) | range_typical, range_corners | range_typical at most 2.0 %, range_corners at most 15.0 % | 1.39 | 9.12 | 9.17 | 8.99 | met |
-| deviation from the best-fit line (dB) | linearity | at most 1.0 dB | 0.051 | 0.064 | 0.093 | 0.085 | met |
-| step error from the mean step (dB) | step_error_stretch | at most 0.15 dB (stretch) | 0.041 | 0.119 | 0.061 | 0.035 | met, stretch |
+| range at step word 0 (dB) |  |  | 29.92 | 27.14 | 27.28 | 32.56 |  |
+| range at step word 7 (dB) |  |  | 44.24 | 43.95 | 40.75 | 44.08 |  |
+| mean step at step word 0 (dB) |  |  | 1.994 | 1.810 | 1.819 | 2.171 |  |
+| mean step at step word 7 (dB) |  |  | 2.949 | 2.930 | 2.717 | 2.938 |  |
+| range error, worse end (%) | range_typical, range_corners | range_typical at most 2.0 %, range_corners at most 15.0 % | 1.69 | 9.52 | 9.45 | 8.53 | met |
+| deviation from the best-fit line (dB) | linearity | at most 1.0 dB | 0.053 | 0.066 | 0.095 | 0.087 | met |
+| step error from the mean step (dB) | step_error_stretch | at most 0.15 dB (stretch) | 0.048 | 0.125 | 0.068 | 0.037 | met, stretch |
 
 ## Passband
 
@@ -137,9 +139,9 @@ The passband bench runs .ac from 1 kHz to 1 GHz at code 15, step word 7, transis
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| peak gain (dB) |  |  | 43.91 | 43.45 | 40.33 | 43.80 |  |
-| lower -3 dB point (kHz) | passband_low | at most 200 kHz | 74.6 | 62.5 | 58.9 | 91.7 | met |
-| upper -3 dB point (MHz) | passband_high | at least 20 MHz | 39.0 | 30.9 | 33.3 | 47.5 | met |
+| peak gain (dB) |  |  | 43.77 | 43.32 | 40.20 | 43.64 |  |
+| lower -3 dB point (kHz) | passband_low | at most 200 kHz | 74.4 | 62.4 | 58.8 | 91.4 | met |
+| upper -3 dB point (MHz) | passband_high | at least 20 MHz | 38.6 | 30.5 | 33.0 | 47.1 | met |
 
 ## Intermodulation
 
@@ -147,10 +149,10 @@ The two_tone bench sets the input for 50 mV peak per tone at the output with .ac
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| tone level reached (mV) |  |  | 49.98 | 49.95 | 49.98 | 50.00 |  |
-| IM3 at 9 MHz (dBc) |  |  | -43.5 | -34.0 | -43.2 | -53.7 |  |
-| IM3 at 12 MHz (dBc) |  |  | -40.8 | -33.1 | -40.9 | -47.2 |  |
-| IM3, worse side (dBc) | im3 | at most -30 dBc | -40.8 | -33.1 | -40.9 | -47.2 | met |
+| tone level reached (mV) |  |  | 49.98 | 49.95 | 49.97 | 50.00 |  |
+| IM3 at 9 MHz (dBc) |  |  | -43.4 | -34.0 | -43.1 | -53.6 |  |
+| IM3 at 12 MHz (dBc) |  |  | -40.7 | -33.1 | -40.9 | -47.1 |  |
+| IM3, worse side (dBc) | im3 | at most -30 dBc | -40.7 | -33.1 | -40.9 | -47.1 | met |
 
 ## Noise and power
 
@@ -158,7 +160,7 @@ Noise is input-referred at 1 MHz at code 15, step word 7, from .noise with a 50 
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| input-referred noise (nV/rtHz) | noise, noise_corners | noise at most 15 nV/rtHz, noise_corners at most 15 nV/rtHz (stretch) | 11.80 | 10.49 | 14.17 | 12.95 | met; met, stretch |
+| input-referred noise (nV/rtHz) | noise, noise_corners | noise at most 15 nV/rtHz, noise_corners at most 15 nV/rtHz (stretch) | 11.84 | 10.53 | 14.22 | 13.00 | met; met, stretch |
 | power at code 15 (mW) | power, power_corners | power at most 9 mW, power_corners at most 9 mW (stretch) | 5.66 | 3.57 | 4.76 | 8.73 | met; met, stretch |
 
 ## Mismatch
@@ -167,49 +169,94 @@ Mismatch runs use fixed seeds at slow_cold, untrimmed: the mismatch bench (step 
 
 | Figure | Bench | Samples | Mean | Sigma | Least | Greatest | Row | Limit | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| mean step at step word 7 (dB) | mismatch | 30 | 2.942 | 0.050 | 2.836 | 3.034 |  |  |  |
-| deviation from the best-fit line (dB) | mismatch | 30 | 0.076 | 0.023 | 0.033 | 0.153 |  |  |  |
-| step error from the sample's mean step (dB) | mismatch | 30 | 0.136 | 0.049 | 0.031 | 0.255 | mismatch_step_error | at most 0.5 dB | met |
-| differential output offset at code 15 (mV) | mismatch | 30 | 0.84 | 0.73 | 0.01 | 2.46 | mismatch_offset | at most 60 mV | met |
-| range at step word 0 (dB) | range | 30 | 27.32 | 0.50 | 26.23 | 28.18 |  |  |  |
-| range at step word 7 (dB) | range | 30 | 44.14 | 0.75 | 42.54 | 45.51 |  |  |  |
-| range error, worse end (%) | range | 30 | 8.93 | 1.65 | 6.06 | 12.58 | range_mismatch | at most 15.0 % | met |
-| output settling after a gain change (us) | gain_step | 10 | 29.6 | 5.5 | 17.0 | 35.7 | gain_step_settle | at most 40 us | met |
-| vcn excursion after a gain change (mV) | gain_step | 10 | 78.5 | 0.8 | 77.3 | 79.9 |  |  |  |
-| vbn excursion after a gain change (%) | gain_step | 10 | 6.10 | 0.04 | 6.04 | 6.17 |  |  |  |
+| mean step at step word 7 (dB) | mismatch | 30 | 2.933 | 0.043 | 2.845 | 3.005 |  |  |  |
+| deviation from the best-fit line (dB) | mismatch | 30 | 0.077 | 0.024 | 0.030 | 0.129 |  |  |  |
+| step error from the sample's mean step (dB) | mismatch | 30 | 0.138 | 0.054 | 0.029 | 0.259 | mismatch_step_error | at most 0.5 dB | met |
+| differential output offset at code 15 (mV) | mismatch | 30 | 1.14 | 0.71 | 0.08 | 2.93 | mismatch_offset | at most 60 mV | met |
+| range at step word 0 (dB) | range | 30 | 27.18 | 0.46 | 26.22 | 28.20 |  |  |  |
+| range at step word 7 (dB) | range | 30 | 43.99 | 0.64 | 42.67 | 45.08 |  |  |  |
+| range error, worse end (%) | range | 30 | 9.41 | 1.53 | 5.99 | 12.60 | range_mismatch | at most 15.0 % | met |
+| output settling after a gain change (us) | gain_step | 10 | 32.5 | 12.9 | 15.6 | 51.8 | gain_step_settle | at most 40 us | missed |
+| vcn excursion after a gain change (mV) | gain_step | 10 | 73.1 | 0.9 | 71.8 | 74.3 |  |  |  |
+| vbn excursion after a gain change (%) | gain_step | 10 | 6.03 | 0.23 | 5.71 | 6.36 |  |  |  |
 
 30 of 30 mismatch samples are monotonic over the sixteen codes (row mismatch_monotonic, met).
 
 ## Settling after a gain change
 
-The gain_step bench changes the gain word from 0 to 15 and from 7 to 8 at step word 7, under a 1 MHz tone, with the input common mode at 0.3 V and at vdd - 0.3 V. Enabling a section steps the next coupling by the section's output offset, and that step decays with the coupling's time constant. The output settles when its level and its tone swing stay within 5 mV of their final values, averaged over one tone period. vbn and vcn are the cells' bias and control voltages. The slowest mismatch sample (slow_cold sample 6) is shown beside the corners without mismatch, transistors.
+The gain_step bench changes the gain word from 0 to 15 and from 7 to 8 at step word 7, under a 1 MHz tone, with the input common mode at 0.3 V and at vdd - 0.3 V. Enabling a section steps the next coupling by the section's output offset, and that step decays with the coupling's time constant. The output settles when its level and its tone swing stay within 5 mV of their final values, averaged over one tone period. vbn and vcn are the cells' bias and control voltages. The slowest mismatch sample (slow_cold sample 5) is shown beside the corners without mismatch, transistors.
 
 ![Output level and vcn after a gain change from 0 to 15, input common mode 0.3 V, gain_step bench](datasheet_settling.png)
 
 | Run | Change | Input common mode | Output settles (us) | vbn moves (%) | vcn moves (mV) |
 |---|---|---|---|---|---|
-| tt | 0 to 15 | 0.3 V | 3.18 | 10.14 | 120.02 |
-| tt | 7 to 8 | 0.3 V | 0.00 | 4.15 | 28.58 |
-| tt | 0 to 15 | vdd - 0.3 V | 2.89 | 7.58 | 98.96 |
-| tt | 7 to 8 | vdd - 0.3 V | 0.00 | 4.10 | 21.73 |
-| slow_hot | 0 to 15 | 0.3 V | 3.66 | 8.85 | 111.66 |
-| slow_hot | 7 to 8 | 0.3 V | 0.00 | 4.22 | 27.98 |
-| slow_hot | 0 to 15 | vdd - 0.3 V | 4.22 | 6.74 | 96.08 |
-| slow_hot | 7 to 8 | vdd - 0.3 V | 0.00 | 4.22 | 23.51 |
-| fast_hot | 0 to 15 | 0.3 V | 4.20 | 13.24 | 163.36 |
-| fast_hot | 7 to 8 | 0.3 V | 0.00 | 5.03 | 41.85 |
-| fast_hot | 0 to 15 | vdd - 0.3 V | 3.89 | 10.01 | 137.26 |
-| fast_hot | 7 to 8 | vdd - 0.3 V | 0.00 | 5.17 | 27.34 |
-| slow_cold sample 6 | 0 to 15 | 0.3 V | 35.67 | 6.12 | 77.30 |
-| slow_cold sample 6 | 7 to 8 | 0.3 V | 17.51 | 2.93 | 18.43 |
-| slow_cold sample 6 | 0 to 15 | vdd - 0.3 V | 18.04 | 4.49 | 64.34 |
-| slow_cold sample 6 | 7 to 8 | vdd - 0.3 V | 18.14 | 2.88 | 17.97 |
+| tt | 0 to 15 | 0.3 V | 3.15 | 9.69 | 112.53 |
+| tt | 7 to 8 | 0.3 V | 0.00 | 4.21 | 22.38 |
+| tt | 0 to 15 | vdd - 0.3 V | 3.09 | 6.18 | 88.54 |
+| tt | 7 to 8 | vdd - 0.3 V | 1.01 | 4.11 | 25.61 |
+| slow_hot | 0 to 15 | 0.3 V | 5.08 | 8.31 | 105.91 |
+| slow_hot | 7 to 8 | 0.3 V | 0.00 | 4.22 | 22.44 |
+| slow_hot | 0 to 15 | vdd - 0.3 V | 4.21 | 5.55 | 84.53 |
+| slow_hot | 7 to 8 | vdd - 0.3 V | 1.02 | 4.25 | 26.69 |
+| fast_hot | 0 to 15 | 0.3 V | 4.12 | 12.75 | 152.45 |
+| fast_hot | 7 to 8 | 0.3 V | 0.00 | 5.30 | 29.81 |
+| fast_hot | 0 to 15 | vdd - 0.3 V | 4.01 | 9.11 | 126.03 |
+| fast_hot | 7 to 8 | vdd - 0.3 V | 0.00 | 5.22 | 30.32 |
+| slow_cold sample 5 | 0 to 15 | 0.3 V | 51.84 | 6.36 | 72.43 |
+| slow_cold sample 5 | 7 to 8 | 0.3 V | 35.92 | 2.93 | 15.78 |
+| slow_cold sample 5 | 0 to 15 | vdd - 0.3 V | 50.17 | 3.81 | 56.51 |
+| slow_cold sample 5 | 7 to 8 | vdd - 0.3 V | 33.72 | 2.97 | 21.98 |
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| output settling, worst change (us) | gain_step_settle_corners | at most 40 us | 3.2 | - | 4.2 | 4.2 | met |
+| output settling, worst change (us) | gain_step_settle_corners | at most 40 us | 3.1 | - | 5.1 | 4.1 | met |
 
-Row gain_step_settle holds every mismatch sample to at most 40 us (met). Allow this settling time after a gain change before you use the output.
+Row gain_step_settle holds every mismatch sample to at most 40 us (missed). Allow this settling time after a gain change before you use the output.
+
+## Power-down and fast settling
+
+Both mode pins act at once, without a clock. While pd is high, every section is bypassed and off, and the bias, the step DAC and the output buffer draw no current. The word latches keep their contents, so the gain returns to the latched word when pd falls. While settle is high, a switched resistor across the two outputs of each coupling raises the coupling's differential corner, so the offset steps of a gain change decay much faster than in the plain change above. The resistor is differential, so a common-mode step at the couplings still decays with the plain time constant. Such a step occurs when S8a changes state with the input common mode far from vcm.
+
+To change the gain with fast settling:
+
+1. Present both words, pulse load high and raise settle.
+2. Hold settle high for 3 us, which covers the recovery of vcn after the word change.
+3. Lower settle. The output level settles within the time given below.
+
+To wake the amplifier up:
+
+1. Raise settle while pd is still high.
+2. Lower pd.
+3. Lower settle 4 us after pd falls.
+
+The pd_current bench holds pd high at code 15 with the output loads in place and takes the mean supply current from a transient once the nodes have settled. The wake_up bench follows the wake-up sequence under a 1 MHz tone at code 15, step word 7, and times each line from the fall of pd. The gain has woken when its tone amplitude stays within 0.2 dB of its final value, and the output level when its one-period average stays within 5 mV of its final value. The fast_settle bench changes the gain word from 0 to 15 and from 7 to 8 with the input common mode at vcm, and releases settle 3 us later, once on a rising zero crossing of the 1 MHz tone and once on its peak. The output level has settled when its one-period average stays within 5 mV of its final value, timed from the release, and the table gives the slower of the two changes. At slow_cold it runs with mismatch only, so its slow_cold figures are in the second table. The fast_settle_far bench repeats this with the input common mode at 0.3 V and at vdd - 0.3 V. The plot shows its 0 to 15 change at 0.3 V, released on a zero crossing, beside the same change with settle low from the gain_step bench. All are transistor figures of the whole circuit.
+
+![Output level after a gain change from 0 to 15 with and without settle, input common mode 0.3 V, tt, gain_step and fast_settle_far benches](datasheet_modes.png)
+
+| Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
+|---|---|---|---|---|---|---|---|
+| supply current with pd high (uA) | pd_current_typical, pd_current_corners | pd_current_typical at most 1 uA, pd_current_corners at most 10 uA | 0.003 | 0.002 | 0.009 | 0.044 | met |
+| wake-up, level and gain (us) | wake_up | at most 20 us | 9.00 | 12.00 | 14.90 | 7.50 | met |
+| wake-up, output level (us) |  |  | 0.00 | 0.00 | 0.00 | 5.13 |  |
+| wake-up, gain (us) |  |  | 9.00 | 12.00 | 14.90 | 7.50 |  |
+| wake-up, vbn (us) |  |  | 1.57 | 1.98 | 1.74 | 1.42 |  |
+| wake-up, vcn (us) |  |  | 2.69 | 3.88 | 3.24 | 2.08 |  |
+| fast settling, release on a zero crossing (us) | fast_settle_corners | at most 1 us | 1.553 | - | 0.628 | 1.461 | pending |
+| fast settling, release on the peak (us) |  |  | 7.133 | - | 2.548 | 6.901 |  |
+| capture at a peak release (mV) |  |  | 27.58 | - | 20.84 | 23.69 |  |
+| far common modes, release on a zero crossing (us) | fast_settle_far | at most 40 us | 1.47 | 0.69 | 0.63 | 1.32 | met |
+| far common modes, release on the peak (us) | fast_settle_far_peak | at most 40 us | 9.19 | 8.77 | 8.81 | 12.08 | met |
+| far common modes, capture at a peak release (mV) |  |  | 27.53 | 27.79 | 19.16 | 23.58 |  |
+
+At slow_cold the fast_settle bench runs 10 mismatch samples with fixed seeds. Each sample's figures are read from its own folder, transistors.
+
+| Figure | Bench | Samples | Mean | Sigma | Least | Greatest | Row | Limit | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| fast settling, release on a zero crossing (us) | fast_settle | 10 | 1.328 | 0.556 | 0.677 | 2.418 | fast_settle | at most 1 us | pending |
+| fast settling, release on the peak (us) | fast_settle | 10 | 6.842 | 0.232 | 6.477 | 7.238 |  |  |  |
+| capture at a peak release (mV) | fast_settle | 10 | 29.39 | 3.12 | 24.75 | 36.00 |  |  |  |
+
+When settle falls, the couplings keep the part of the input signal that the raised corner had not yet passed, and that part then decays with the couplings' plain time constant. A slow signal at the input therefore leaves a step at the output on release. A tone well above the raised corner leaves little, and how much depends on its phase at the release. Released on the peak of the 1 MHz tone, the one-period output level steps by up to 36.0 mV with the input common mode at vcm (fast_settle bench, every corner and sample), and by up to 27.8 mV at the ends of the input common-mode range (fast_settle_far bench).
 
 ## Start-up and step DAC
 
@@ -217,16 +264,16 @@ The startup bench ramps the supply from 0 V in 1 us and in 100 us with the bias 
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| bias settling after the supply ramp (us) |  |  | 0.60 | 1.02 | 0.79 | 0.45 |  |
+| bias settling after the supply ramp (us) |  |  | 0.86 | 1.28 | 1.21 | 0.75 |  |
 | loop crossover (MHz) |  |  | 1.58 | 1.33 | 1.15 | 1.91 |  |
 | loop gain at 1 kHz (dB) |  |  | 63.9 | 62.1 | 61.1 | 65.7 |  |
-| dV at step word 0 (mV) |  |  | 119.4 | 103.3 | 129.2 | 136.8 |  |
+| dV at step word 0 (mV) |  |  | 119.3 | 103.3 | 129.2 | 136.8 |  |
 | dV at step word 7 (mV) |  |  | 162.0 | 140.5 | 174.8 | 185.7 |  |
-| bias settled after the supply ramp, worse ramp (us) | bias_startup | at most 10 us | 0.60 | 1.02 | 0.79 | 0.45 | met |
-| loop phase margin (deg) | dac_loop_stability | at least 60 deg | 80.7 | 89.0 | 81.7 | 73.3 | met |
-| top of R_ref against vref (mV) | dac_loop_regulation | at most 1.0 mV | 0.052 | 0.235 | 0.136 | 0.098 | met |
+| bias settled after the supply ramp, worse ramp (us) | bias_startup | at most 10 us | 0.86 | 1.28 | 1.21 | 0.75 | met |
+| loop phase margin (deg) | dac_loop_stability | at least 60 deg | 80.7 | 89.0 | 81.7 | 73.2 | met |
+| top of R_ref against vref (mV) | dac_loop_regulation | at most 1 mV | 0.052 | 0.235 | 0.136 | 0.098 | met |
 | dac_amp output from the nearer rail (V) | dac_amp_headroom | at least 0.2 V | 0.731 | 0.435 | 0.647 | 0.970 | met |
-| dV change from 1.62 to 1.98 V (mV) | dac_supply | at most 1.0 mV | 0.025 | 0.021 | 0.014 | 0.145 | met |
+| dV change from 1.62 to 1.98 V (mV) | dac_supply | at most 1 mV | 0.027 | 0.024 | 0.011 | 0.148 | met |
 
 ## Drawn core
 
@@ -235,8 +282,8 @@ The four-cell section pga_group4 (one pga_couple, four pga_cell and one pga_mux)
 | Check | Item | Result | Figure |
 |---|---|---|---|
 | DRC | pga_group4 | pass | no violation |
-| LVS | pga_group4 | pass | 50 devices and 12 ports match |
-| extraction | pga_group4 | pass | 1787 fF and 0 resistors of wiring in build/signoff/pga_group4/netlists/pga_group4.spice |
+| LVS | pga_group4 | pass | 53 devices and 13 ports match |
+| extraction | pga_group4 | pass | 1831 fF and 0 resistors of wiring in build/signoff/pga_group4/netlists/pga_group4.spice |
 | planted fault | input_finger | pass | caught by lvs:pga_group4: xcell1/XM1 is nfet_01v8_lvt W=96 L=0.5 in the schematic and W=72 L=0.5 in the layout |
 | area | pga_group4 |  | 35297 um2 |
 
@@ -244,9 +291,9 @@ The section bench measures the gain at 1 MHz, step word 7, with the real bias an
 
 | Corner | Gain (dB) | Netlist |
 |---|---|---|
-| tt | 11.804 | layout |
-| slow_cold | 11.753 | layout |
-| fast_hot | 11.795 | layout |
+| tt | 11.767 | layout |
+| slow_cold | 11.719 | layout |
+| fast_hot | 11.755 | layout |
 
 ## Model against transistors
 
@@ -256,16 +303,16 @@ The model bench simulates the blocks at each corner, writes the model's paramete
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| worst model error (dB) | model_agreement | at most 0.3 dB | 0.032 | 0.015 | 0.037 | 0.065 | met |
+| worst model error (dB) | model_agreement | at most 0.3 dB | 0.031 | 0.015 | 0.037 | 0.065 | met |
 
 Range and mean step at both step ends, and the -3 dB points at code 15, step word 7, from the model sweep (`make model-sweep`, build/model_sweep), model:
 
 | Corner | Range, word 0 (dB) | Mean step, word 0 (dB) | Range, word 7 (dB) | Mean step, word 7 (dB) | Lower -3 dB (kHz) | Upper -3 dB (MHz) |
 |---|---|---|---|---|---|---|
-| tt | 30.01 | 2.001 | 44.39 | 2.959 | 75.4 | 42.7 |
-| slow_cold | 27.25 | 1.817 | 44.06 | 2.937 | 62.8 | 34.7 |
-| slow_hot | 27.37 | 1.825 | 40.89 | 2.726 | 59.6 | 37.5 |
-| fast_hot | 32.63 | 2.176 | 44.22 | 2.948 | 92.7 | 52.0 |
+| tt | 29.89 | 1.992 | 44.26 | 2.951 | 75.2 | 42.7 |
+| slow_cold | 27.13 | 1.809 | 43.94 | 2.929 | 62.7 | 34.7 |
+| slow_hot | 27.25 | 1.817 | 40.77 | 2.718 | 59.4 | 37.5 |
+| fast_hot | 32.50 | 2.166 | 44.08 | 2.939 | 92.4 | 52.0 |
 
 Model parameters from the block runs (params.txt of each corner):
 
@@ -274,61 +321,65 @@ Model parameters from the block runs (params.txt of each corner):
 | cell_current_a | 0.0001726 | 0.000117 | 0.0001646 | 0.0002482 |
 | cell_gain_db_0 | 2.154 | 1.94 | 1.98 | 2.366 |
 | cell_pole_hz_0 | 2.264e+08 | 1.871e+08 | 1.974e+08 | 2.692e+08 |
-| cell_ground_db_per_v_0 | -6.03 | -5.678 | -7.652 | -7.484 |
-| cell_out_ohm_0 | 1439 | 1722 | 1663 | 1210 |
-| cell_gain_db_1 | 2.286 | 2.109 | 2.102 | 2.468 |
-| cell_pole_hz_1 | 2.226e+08 | 1.832e+08 | 1.942e+08 | 2.656e+08 |
-| cell_ground_db_per_v_1 | -4.89 | -5.09 | -6.612 | -6.466 |
+| cell_ground_db_per_v_0 | -6.032 | -5.678 | -7.654 | -7.488 |
+| cell_out_ohm_0 | 1439 | 1721 | 1663 | 1210 |
+| cell_gain_db_1 | 2.285 | 2.108 | 2.102 | 2.467 |
+| cell_pole_hz_1 | 2.226e+08 | 1.832e+08 | 1.943e+08 | 2.656e+08 |
+| cell_ground_db_per_v_1 | -4.892 | -5.092 | -6.614 | -6.468 |
 | cell_out_ohm_1 | 1462 | 1756 | 1688 | 1225 |
-| cell_gain_db_2 | 2.418 | 2.275 | 2.225 | 2.57 |
-| cell_pole_hz_2 | 2.189e+08 | 1.795e+08 | 1.911e+08 | 2.621e+08 |
-| cell_ground_db_per_v_2 | -3.772 | -4.632 | -5.588 | -5.442 |
+| cell_gain_db_2 | 2.417 | 2.274 | 2.225 | 2.57 |
+| cell_pole_hz_2 | 2.189e+08 | 1.795e+08 | 1.912e+08 | 2.621e+08 |
+| cell_ground_db_per_v_2 | -3.776 | -4.634 | -5.592 | -5.444 |
 | cell_out_ohm_2 | 1485 | 1791 | 1713 | 1240 |
-| cell_gain_db_3 | 2.55 | 2.438 | 2.348 | 2.673 |
+| cell_gain_db_3 | 2.549 | 2.438 | 2.348 | 2.673 |
 | cell_pole_hz_3 | 2.153e+08 | 1.76e+08 | 1.881e+08 | 2.586e+08 |
-| cell_ground_db_per_v_3 | -2.684 | -4.306 | -4.588 | -4.416 |
+| cell_ground_db_per_v_3 | -2.688 | -4.308 | -4.592 | -4.42 |
 | cell_out_ohm_3 | 1508 | 1826 | 1739 | 1255 |
-| cell_gain_db_4 | 2.683 | 2.598 | 2.471 | 2.777 |
+| cell_gain_db_4 | 2.682 | 2.598 | 2.471 | 2.777 |
 | cell_pole_hz_4 | 2.118e+08 | 1.726e+08 | 1.851e+08 | 2.552e+08 |
-| cell_ground_db_per_v_4 | -1.632 | -4.116 | -3.612 | -3.39 |
+| cell_ground_db_per_v_4 | -1.636 | -4.116 | -3.616 | -3.396 |
 | cell_out_ohm_4 | 1532 | 1861 | 1765 | 1270 |
-| cell_gain_db_5 | 2.815 | 2.755 | 2.595 | 2.882 |
+| cell_gain_db_5 | 2.815 | 2.755 | 2.594 | 2.881 |
 | cell_pole_hz_5 | 2.083e+08 | 1.693e+08 | 1.822e+08 | 2.518e+08 |
-| cell_ground_db_per_v_5 | -0.62 | -4.062 | -2.666 | -2.366 |
+| cell_ground_db_per_v_5 | -0.624 | -4.06 | -2.67 | -2.37 |
 | cell_out_ohm_5 | 1556 | 1896 | 1792 | 1286 |
-| cell_gain_db_6 | 2.948 | 2.909 | 2.719 | 2.987 |
-| cell_pole_hz_6 | 2.049e+08 | 1.662e+08 | 1.793e+08 | 2.484e+08 |
-| cell_ground_db_per_v_6 | 0.348 | -4.142 | -1.752 | -1.344 |
+| cell_gain_db_6 | 2.947 | 2.908 | 2.718 | 2.987 |
+| cell_pole_hz_6 | 2.049e+08 | 1.662e+08 | 1.794e+08 | 2.484e+08 |
+| cell_ground_db_per_v_6 | 0.344 | -4.142 | -1.756 | -1.35 |
 | cell_out_ohm_6 | 1580 | 1931 | 1819 | 1302 |
-| cell_gain_db_7 | 3.081 | 3.058 | 2.842 | 3.093 |
-| cell_pole_hz_7 | 2.015e+08 | 1.633e+08 | 1.765e+08 | 2.45e+08 |
-| cell_ground_db_per_v_7 | 1.266 | -4.356 | -0.876 | -0.33 |
+| cell_gain_db_7 | 3.08 | 3.057 | 2.842 | 3.093 |
+| cell_pole_hz_7 | 2.016e+08 | 1.633e+08 | 1.766e+08 | 2.451e+08 |
+| cell_ground_db_per_v_7 | 1.262 | -4.354 | -0.88 | -0.334 |
 | cell_out_ohm_7 | 1605 | 1965 | 1846 | 1319 |
 | mux_on_db | -1.001e-07 | -5.823e-07 | -2.924e-07 | -6.303e-08 |
 | mux_on_ohm | 510.7 | 1761 | 875.4 | 338.8 |
 | mux_off_db | -1e-07 | -5.821e-07 | -2.924e-07 | -6.299e-08 |
 | mux_off_ohm | 510.7 | 1761 | 875.4 | 338.8 |
-| couple4_db | -0.4995 | -0.4537 | -0.4429 | -0.5601 |
-| couple4_corner_hz | 2.758e+04 | 2.32e+04 | 2.184e+04 | 3.379e+04 |
-| couple2_db | -0.2451 | -0.2217 | -0.2162 | -0.2762 |
-| couple2_corner_hz | 2.827e+04 | 2.372e+04 | 2.232e+04 | 3.474e+04 |
-| couple1_db | -0.1225 | -0.1106 | -0.1078 | -0.1384 |
-| couple1_corner_hz | 2.842e+04 | 2.381e+04 | 2.24e+04 | 3.5e+04 |
-| out_couple_db | -0.07127 | -0.06932 | -0.06971 | -0.07377 |
-| out_couple_corner_hz | 1.522e+04 | 1.267e+04 | 1.191e+04 | 1.889e+04 |
-| couple4_load_on_s | 5.073e-07 | 4.796e-07 | 4.521e-07 | 5.483e-07 |
-| couple2_load_on_s | 1.069e-06 | 1.005e-06 | 9.465e-07 | 1.164e-06 |
-| couple1_load_on_s | 2.181e-06 | 2.044e-06 | 1.924e-06 | 2.383e-06 |
-| out_couple_load_s | 2.805e-07 | 2.639e-07 | 2.484e-07 | 3.063e-07 |
-| couple4_load_off_s | 5.382e-07 | 5.055e-07 | 4.751e-07 | 5.86e-07 |
-| couple2_load_off_s | 1.102e-06 | 1.033e-06 | 9.707e-07 | 1.205e-06 |
-| couple1_load_off_s | 2.214e-06 | 2.072e-06 | 1.949e-06 | 2.424e-06 |
-| buffer_db | -0.3241 | -0.3368 | -0.3685 | -0.31 |
-| buffer_pole_hz | 3.144e+08 | 2.954e+08 | 2.625e+08 | 3.443e+08 |
-| buffer_ground_db_per_v | -1.08 | -1.578 | -1.28 | -0.7512 |
-| buffer_current_a | 0.0004239 | 0.0003087 | 0.0004108 | 0.0005871 |
+| couple4_db | -0.534 | -0.4851 | -0.4753 | -0.5979 |
+| couple4_corner_hz | 2.748e+04 | 2.312e+04 | 2.176e+04 | 3.364e+04 |
+| couple4_settle_ratio | 403 | 353.6 | 386.2 | 414 |
+| couple2_db | -0.2579 | -0.2333 | -0.2283 | -0.2901 |
+| couple2_corner_hz | 2.823e+04 | 2.368e+04 | 2.228e+04 | 3.469e+04 |
+| couple2_settle_ratio | 201.5 | 177.1 | 193.3 | 206.8 |
+| couple1_db | -0.129 | -0.1165 | -0.1139 | -0.1455 |
+| couple1_corner_hz | 2.84e+04 | 2.379e+04 | 2.239e+04 | 3.497e+04 |
+| couple1_settle_ratio | 102.1 | 89.79 | 97.93 | 104.7 |
+| out_couple_db | -0.07989 | -0.07719 | -0.07814 | -0.08321 |
+| out_couple_corner_hz | 1.521e+04 | 1.266e+04 | 1.19e+04 | 1.887e+04 |
+| out_couple_settle_ratio | 754 | 742.9 | 716.5 | 753.9 |
+| couple4_load_on_s | 5.033e-07 | 4.761e-07 | 4.487e-07 | 5.435e-07 |
+| couple2_load_on_s | 1.067e-06 | 1.003e-06 | 9.442e-07 | 1.161e-06 |
+| couple1_load_on_s | 2.178e-06 | 2.041e-06 | 1.922e-06 | 2.379e-06 |
+| out_couple_load_s | 2.799e-07 | 2.634e-07 | 2.479e-07 | 3.057e-07 |
+| couple4_load_off_s | 5.338e-07 | 5.017e-07 | 4.715e-07 | 5.807e-07 |
+| couple2_load_off_s | 1.099e-06 | 1.03e-06 | 9.683e-07 | 1.201e-06 |
+| couple1_load_off_s | 2.211e-06 | 2.069e-06 | 1.946e-06 | 2.421e-06 |
+| buffer_db | -0.3242 | -0.3369 | -0.3687 | -0.3101 |
+| buffer_pole_hz | 3.142e+08 | 2.952e+08 | 2.622e+08 | 3.441e+08 |
+| buffer_ground_db_per_v | -1.082 | -1.581 | -1.283 | -0.7528 |
+| buffer_current_a | 0.0004238 | 0.0003087 | 0.0004107 | 0.000587 |
 | ground_ohm | 1.476 | 1.313 | 2.047 | 1.487 |
-| out_cm_v | 0.8456 | 0.7014 | 0.6314 | 0.9692 |
+| out_cm_v | 0.8432 | 0.6992 | 0.6284 | 0.9661 |
 
 ## Control logic
 
@@ -338,10 +389,16 @@ cerastep_ctrl holds both words in latches that are transparent while load is hig
 |---|---|---|---|---|
 | failed checks of the self-checking bench | logic_bench | at most 0 | 0 | met |
 | outputs unknown after reset | logic_reset | at most 0 | 0 | met |
-| worst setup slack (ns) | flow_setup | at least 0 ns | 9.393 | met |
-| worst hold slack (ns) | flow_hold | at least 0 ns | 0.268 | met |
+| worst setup slack (ns) | flow_setup | at least 0 ns | 9.388 | met |
+| worst hold slack (ns) | flow_hold | at least 0 ns | 0.270 | met |
 | routing and design-rule violations | flow_violations | at most 0 | 0 | met |
 
 ## Open items
 
-No row or part is open in build/signoff/cerastep.
+These rows and parts of build/signoff/cerastep are not met or not built yet, as signoff/pending lists them.
+
+| Item | State | Reason |
+|---|---|---|
+| row gain_step_settle | missed | 51.838 us (at most 40) at slow_cold sample 5; 10 values from 15.564 to 51.838, 3 outside |
+| row fast_settle | pending | out of reach after three recorded attempts (doc/attempts/fast_settle.md): a 1 MHz tone that restarts at a release leaves a level step of about 6 mV through the couplings' plain corners, which takes 1.3 to 1.6 us to fall within 5 mV |
+| row fast_settle_corners | pending | out of reach after three recorded attempts (doc/attempts/fast_settle.md): as fast_settle, best figure 1.55 us at tt |

@@ -187,9 +187,9 @@ below was fixed at its cause, with no limit eased.
        since their levels move by 0.3 V over the corners, so the benches keep gmin stepping and
        the circuit is unchanged. One point of the tt sweep (code 10, step word 7) still failed
        gmin and source stepping after the word change and fell back to ngspice's transient
-       operating point. The modes work traced that to the KLU solver: every bench now uses the
-       default solver, which converged at every point and was no slower, and the two loop nodes
-       get a node set a fixed drop below vdd (failures/transient-fallback-op.md).
+       operating point. The modes work gave the two loop nodes a node set a fixed drop below
+       vdd, with which every point converged, and moved the transient benches to the default
+       solver (failures/transient-fallback-op.md).
      - .ci/run on a clean clone, whose time is recorded with each landing
    * - 16
      - A gain change from 0 to 15 kicks vcn by about 110 mV for 2 us and vbn by about 10 %, and the

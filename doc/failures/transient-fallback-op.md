@@ -12,4 +12,4 @@ Both loops with a zero-current state, the constant-gm core and the DAC's voltage
 
 ## Fix
 
-benches/dut.spice sets the constant-gm core's pMOS cascode gate and the DAC loop's pass gate a fixed drop below vdd (0.91 V and 1.07 V, their levels at tt), which is close enough at every corner for gmin stepping to finish. The benches keep KLU. With the node set the tt sweep converged at all 39 points without a fallback (89.6 s) and the power bench converged by gmin stepping. The sign-off run's logs are searched for the fallback before a landing.
+benches/dut.spice sets the constant-gm core's pMOS cascode gate and the DAC loop's pass gate a fixed drop below vdd (0.91 V and 1.07 V, their levels at tt), which is close enough at every corner for gmin stepping to finish. The benches that step through many operating points (sweep, range, mismatch, passband and the model's decks) keep KLU, with which the node set let the tt sweep converge at all 39 points without a fallback in 89.6 s. The transient benches run on the default solver, which was faster for them (fast_settle at tt 57 s against 68 s). The logs of the sign-off run on commit 9f78122, which used the default solver throughout, hold no transient operating point.

@@ -175,8 +175,8 @@ below was fixed at its cause, with no limit eased.
      - Two causes were found. Most of the time went to ``reset``, which every ``alterparam``
        needs and which re-reads every model (1.8 s of each 2.2 s step at tt). The benches now
        change the words by altering their sources, run no separate operating point ahead of
-       ``ac`` or ``noise``. The tt sweep went from 285 s to 105 s, at first with the KLU
-       solver, which the modes work later dropped (below). range_mismatch has a bench of its own
+       ``ac`` or ``noise``. The tt sweep went from 285 s to 105 s, with the KLU
+       solver. range_mismatch has a bench of its own
        (range) with codes 0 and 15 at step words 0 and 7 only. Gmin stepping was traced by
        dropping node sets one by one from a converged solution: two nodes alone decide it, the
        pMOS cascode gate of the constant-gm core and the pass gate of the DAC's

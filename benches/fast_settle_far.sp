@@ -1,7 +1,6 @@
 Cerastep fast settling after a gain change, input common mode at both ends of its range
 
 .include $ROOT/benches/dut.spice
-
 .param code=0 word=7 cm_high=0 vcm_in={0.3+cm_high*(vdd-0.6)} tone_a=0.15m tone_f1=1meg tone_f2=1meg
 .param code_from=0 code_to=15 release=5u hold=3u switch={release-hold}
 

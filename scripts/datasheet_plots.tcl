@@ -103,22 +103,13 @@ proc plot::model {folder comparisons} {
         "unset multiplot"] \n]
 }
 
-# One-period moving average of a record, from the running integral
+# One-period moving average of a record as time and level pairs, from where a whole period lies behind
 proc plot::average {times values period} {
-    set integral [list 0.0]
-    for {set k 1} {$k < [llength $times]} {incr k} {
-        set step [expr {[lindex $times $k] - [lindex $times [expr {$k - 1}]]}]
-        lappend integral [expr {[lindex $integral end]
-            + 0.5 * $step * ([lindex $values [expr {$k - 1}]] + [lindex $values $k])}]
-    }
     set result {}
-    set index 0
-    foreach t $times area $integral {
-        if {$t - $period < [lindex $times 0]} {
-            continue
+    foreach t $times average [measure::moving_average $times $values $period] {
+        if {$average ne {}} {
+            lappend result [list $t $average]
         }
-        set earlier [measure::interpolate $times $integral index [expr {$t - $period}]]
-        lappend result [list $t [expr {($area - $earlier) / $period}]]
     }
     return $result
 }

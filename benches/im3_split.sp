@@ -49,7 +49,7 @@ rn_last3 last3_sn last3_inn {source_r}
 xlast3_s2 vdd 0 vtop last3_inp last3_inn last3_s2p last3_s2n vcn vbn vcm en en_n vdd pga_group2
 xlast3_s1 vdd 0 vtop last3_s2p last3_s2n last3_s1p last3_s1n vcn vbn vcm en en_n vdd pga_group1
 xlast3_cpl 0 last3_s1p last3_s1n last3_bufp last3_bufn vbuf vdd out_couple
-xlast3_buf vdd 0 last3_bufp last3_bufn last3_outp last3_outn vbn out_buffer
+xlast3_buf vdd 0 last3_bufp last3_bufn last3_outp last3_outn vbn 0 out_buffer
 cl_last3_p last3_outp 0 2p
 rl_last3_p last3_outp 0 10k
 cl_last3_n last3_outn 0 2p
@@ -64,7 +64,7 @@ rp_last1 last1_sp last1_inp {source_r}
 rn_last1 last1_sn last1_inn {source_r}
 xlast1_s1 vdd 0 vtop last1_inp last1_inn last1_s1p last1_s1n vcn vbn vcm en en_n vdd pga_group1
 xlast1_cpl 0 last1_s1p last1_s1n last1_bufp last1_bufn vbuf vdd out_couple
-xlast1_buf vdd 0 last1_bufp last1_bufn last1_outp last1_outn vbn out_buffer
+xlast1_buf vdd 0 last1_bufp last1_bufn last1_outp last1_outn vbn 0 out_buffer
 cl_last1_p last1_outp 0 2p
 rl_last1_p last1_outp 0 10k
 cl_last1_n last1_outn 0 2p
@@ -82,7 +82,7 @@ rbp_mux common mux_bp {source_r}
 rbn_mux common mux_bn {source_r}
 xmux_mux vdd 0 mux_ap mux_an mux_bp mux_bn mux_yp mux_yn en en_n pga_mux
 xmux_cpl 0 mux_yp mux_yn mux_bufp mux_bufn vbuf vdd out_couple
-xmux_buf vdd 0 mux_bufp mux_bufn mux_outp mux_outn vbn out_buffer
+xmux_buf vdd 0 mux_bufp mux_bufn mux_outp mux_outn vbn 0 out_buffer
 cl_mux_p mux_outp 0 2p
 rl_mux_p mux_outp 0 10k
 cl_mux_n mux_outn 0 2p
@@ -96,7 +96,7 @@ en_buffer buffer_sn common buffer_drive 0 -0.5
 rp_buffer buffer_sp buffer_ap {source_r}
 rn_buffer buffer_sn buffer_an {source_r}
 xbuffer_cpl 0 buffer_ap buffer_an buffer_bufp buffer_bufn vbuf vdd out_couple
-xbuffer_buf vdd 0 buffer_bufp buffer_bufn buffer_outp buffer_outn vbn out_buffer
+xbuffer_buf vdd 0 buffer_bufp buffer_bufn buffer_outp buffer_outn vbn 0 out_buffer
 cl_buffer_p buffer_outp 0 2p
 rl_buffer_p buffer_outp 0 10k
 cl_buffer_n buffer_outn 0 2p

@@ -9,7 +9,7 @@ Cerastep model block run: output buffer into the filter load
 rsource_p source_p inp 50
 rsource_n source_n inn 50
 xoutcouple 0 inp inn bufp bufn vbuf vdd out_couple
-xbuffer vdd buffer_ground bufp bufn outp outn vbn out_buffer
+xbuffer vdd buffer_ground bufp bufn outp outn vbn 0 out_buffer
 vground buffer_ground 0 0
 cload_p outp 0 2p
 rload_p outp 0 10k

@@ -41,7 +41,7 @@ rsourceo_p source_p inop_sense 50
 vsenseo inop_sense inop 0
 rsourceo_n source_n inon 50
 xoutcouple 0 inop inon bufp bufn vbuf settle_n out_couple
-xbuffer vdd 0 bufp bufn outp outn vbn out_buffer
+xbuffer vdd 0 bufp bufn outp outn vbn 0 out_buffer
 cload_p outp 0 2p
 rload_p outp 0 10k
 cload_n outn 0 2p

@@ -61,7 +61,7 @@ xload1 vdd 0 vdd a1p a1n b1p b1n vcn vbn en pga_cell
 rsourceo_p source_p inop 50
 rsourceo_n source_n inon 50
 xcoupleo 0 inop inon bufp bufn vbuf settle_n out_couple
-xbuffer vdd 0 bufp bufn outp outn vbn out_buffer
+xbuffer vdd 0 bufp bufn outp outn vbn 0 out_buffer
 cload_p outp 0 2p
 rload_p outp 0 10k
 cload_n outn 0 2p

@@ -63,7 +63,7 @@ xcell15 vdd 0 vdd e0p e0n e1p e1n vcn vbn vdd pga_cell
 
 * Buffer on vbuf with the filter load
 xcoupleout 0 e1p e1n f0p f0n vbuf vdd out_couple
-xbuffer vdd 0 f0p f0n outp outn vbn out_buffer
+xbuffer vdd 0 f0p f0n outp outn vbn pd out_buffer
 rloadp outp 0 10k
 rloadn outn 0 10k
 cloadp outp 0 2p

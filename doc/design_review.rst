@@ -221,8 +221,9 @@ finding has a run of the modes work, and the last finding came from those runs.
        about vdd - 0.55 V (125 uA a side at tt). dac_amp's output holds its last level on about
        9 pF, so the pass device, its copies and the string sink keep about 27 uA.
      - serious
-     - In power-down the top of RBUF is opened and vbuf is pulled to vss, and the pass gate is
-       pulled to vdd. Every path from vdd to vss is opened, not only the tails.
+     - In power-down a switch in out_buffer opens both follower drains, and the pass gate is
+       pulled to vdd. Every path from vdd to vss is opened, not only the tails. (The first fix
+       pulled vbuf to vss, which row 23 replaced.)
      - pd_current at every corner with the output loads in place (rows pd_current_typical and
        pd_current_corners)
    * - 18
@@ -269,3 +270,12 @@ finding has a run of the modes work, and the last finding came from those runs.
        still takes 1.3 to 1.5 us to fall within 5 mV. The three attempts are kept in
        attempts/fast_settle.md.
      - fast_settle (rows fast_settle and fast_settle_corners, 1 us, open)
+   * - 23
+     - With vbuf pulled to vss in power-down, out_couple's capacitors hold about 1.7 V away from
+       their working charge. After pd falls, that charge passes through the 0.88 MOhm resistors,
+       and about 2 uA flows from vbuf for 10 us. The bias supply current settled after 10.13 us at
+       slow_cold, against 10 us.
+     - serious
+     - vbuf rests at vdd in power-down, with its sink off, and a pfet in out_buffer opens the
+       follower drains. The pd case settles in 4.68 us at slow_cold.
+     - startup, case with pd falling (row bias_startup), and pd_current

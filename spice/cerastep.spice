@@ -37,7 +37,7 @@ xs1 vdd_cells vss_cells vtop s2p s2n s1p s1n vcn vbn vcm en0 en_n0 settle_off pg
 
 * output coupling and buffer
 xcpl vss_cells s1p s1n bufp bufn vbuf settle_off out_couple
-xbuf vdd_cells vss_cells bufp bufn outp outn vbn out_buffer
+xbuf vdd_cells vss_cells bufp bufn outp outn vbn pd_on out_buffer
 
 * bias line wire estimates across the chain
 Cw_vbn vbn vss_analog 0.2p

@@ -312,10 +312,10 @@ C {lab_pin.sym} 560 1050 0 0 {name=l68 lab=iptat}
 C {lab_pin.sym} 560 1080 0 0 {name=l69 lab=vdd}
 T {Follower gate bias, vdd - 0.35 V} 200 1195 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1300 0 0 {name=RBUF W=2.85 L=293 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 200 1270 0 0 {name=l70 lab=rbuf_top}
+C {lab_pin.sym} 200 1270 0 0 {name=l70 lab=vdd}
 C {lab_pin.sym} 200 1330 0 0 {name=l71 lab=vbuf}
 C {lab_pin.sym} 180 1300 0 0 {name=l72 lab=vss}
-T {one unit times RBUF is about 0.35 V} 240 1240 0 0 0.2 0.2 {}
+T {one unit times RBUF is about 0.35 V. In power-down M7 is off and vbuf rests at vdd, near its working level, because out_couple's capacitors then keep their charge} 240 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 540 1300 0 0 {name=M7
 W=4
 L=1
@@ -469,41 +469,3 @@ C {lab_pin.sym} 1200 1740 0 0 {name=l102 lab=pd}
 C {lab_pin.sym} 1240 1770 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 1240 1740 0 0 {name=l104 lab=vss}
 T {holds the start-up gate low while MPU is off. It carries only leakage, so it is minimum size} 1260 1680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1740 0 0 {name=MBUF
-W=40
-L=0.5
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1580 1710 0 0 {name=l105 lab=rbuf_top}
-C {lab_pin.sym} 1540 1740 0 0 {name=l106 lab=pd}
-C {lab_pin.sym} 1580 1770 0 0 {name=l107 lab=vdd}
-C {lab_pin.sym} 1580 1740 0 0 {name=l108 lab=vdd}
-T {opens the top of RBUF. 250 Ohm at tt moves vbuf by 2.5 mV. At L=0.15 it leaked 0.83 uA at fast_hot} 1600 1680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 1740 0 0 {name=MOFFB
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1920 1710 0 0 {name=l109 lab=vbuf}
-C {lab_pin.sym} 1880 1740 0 0 {name=l110 lab=pd}
-C {lab_pin.sym} 1920 1770 0 0 {name=l111 lab=vss}
-C {lab_pin.sym} 1920 1740 0 0 {name=l112 lab=vss}
-T {pulls vbuf, and through out_couple's resistors the follower gates, to vss so that the followers stop driving their loads} 1940 1680 0 0 0.2 0.2 {}

@@ -11,13 +11,14 @@ C {iopin.sym} -400 -180 0 0 {name=p4 lab=inn sim_pinnumber=4}
 C {iopin.sym} -400 -140 0 0 {name=p5 lab=outp sim_pinnumber=5}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=outn sim_pinnumber=6}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=vbn sim_pinnumber=7}
+C {iopin.sym} -400 -20 0 0 {name=p8 lab=pd sim_pinnumber=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.5 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=drain}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=outp}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=outp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M2 L=0.5 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=vdd}
+C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=drain}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=outn}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=outn}
@@ -47,3 +48,12 @@ C {capa.sym} 800 0 0 0 {name=C4 m=1 value=60f footprint=1206 device="junction es
 C {lab_pin.sym} 800 -30 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 800 30 0 0 {name=l24 lab=outn}
 T {p-well to deep n-well junction of each follower, about 180 um2 and 54 um of edge. The kit's pw2dn diode model returns quantised currents near 15 uA in ngspice at this size, so a fixed capacitance stands in for it} 720 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 150 -200 0 0 {name=MD L=0.35 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 170 -230 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} 130 -200 0 0 {name=l26 lab=pd}
+C {lab_pin.sym} 170 -170 0 0 {name=l27 lab=drain}
+C {lab_pin.sym} 170 -200 0 0 {name=l28 lab=vdd}
+T {opens both follower drains in power-down, so that vbuf can rest at vdd and out_couple keeps its charge. One device, because the two drain currents sum to a constant. About 0.5 kOhm at slow_cold drops 0.15 V of the 0.45 V spare, and L=0.35 keeps its leakage off the loads at fast_hot} 190 -260 0 0 0.2 0.2 {}
+C {capa.sym} 900 0 0 0 {name=C5 m=1 value=20f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 900 -30 0 0 {name=l29 lab=drain}
+C {lab_pin.sym} 900 30 0 0 {name=l30 lab=vss}

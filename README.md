@@ -88,8 +88,8 @@ output after reset in the mapped netlist. Routed by the stock flow and timed for
 with a 5% derate, its worst setup slack is 9.39 ns and its worst hold slack 0.27 ns over the slow and
 fast corners, with no routing or antenna violation. All five planted faults are caught: the start-up
 gate (bias_startup), S2's swapped mux selects (model_agreement), the input-pair finger in the layout
-(LVS of pga_group4), the step decoder off by one (logic_bench) and the switch on RBUF's top driven by
-pd's complement (pd_current_typical).
+(LVS of pga_group4), the step decoder off by one (logic_bench) and the output buffer's drain switch
+driven by pd's complement (pd_current_typical).
 
 The drawn core, `signoff run signoff/pga_group4.toml`, on its extracted netlist:
 
@@ -162,8 +162,8 @@ make check
 | pga_mux | xschem/pga_mux.sch, layout/pga_mux.tcl | low-threshold transmission gates that pick the cells or the section input |
 | pga_couple, pga_couple2, pga_couple1 | xschem/, layout/pga_couple.tcl | 5.9, 11.8 and 23.6 pF a side, 884, 221 and 110 kOhm to vcm, and the settle pair (two 1.9 kOhm halves and a pMOS on settle_n) from yp to yn. pga_couple is drawn, and the two others carry wire estimates taken from its extraction |
 | out_couple | xschem/out_couple.sch | couples S1 to the buffer, 884 kOhm to vbuf, with its own settle pair |
-| out_buffer | xschem/out_buffer.sch | nfet_01v8_lvt source followers, each in its own p-well on deep n-well with the body on its source, with 200 uA sinks |
-| bias_gm | xschem/bias_gm.sch | constant-gm core, start-up, vbn, iptat, vbuf and the vcm replica. In power-down the core is held off with its start-up disabled, and RBUF's top is opened with vbuf pulled to vss |
+| out_buffer | xschem/out_buffer.sch | nfet_01v8_lvt source followers, each in its own p-well on deep n-well with the body on its source, with 200 uA sinks. In power-down a pMOS switch opens both drains |
+| bias_gm | xschem/bias_gm.sch | constant-gm core, start-up, vbn, iptat, vbuf and the vcm replica. In power-down the core is held off with its start-up disabled, and vbuf rests at vdd with its sink off |
 | step_dac, dac_amp | xschem/ | voltage-to-current loop, cascoded sinks, tap string and switches. In power-down the pass gate and vcn are pulled to vdd and R_ref is opened |
 | pga_group4, pga_group2, pga_group1 | spice/ | one section each: coupling, cells and mux |
 | pga_group4 layout | layout/pga_group4.tcl | the drawn section: the three leaves abutted, bypass lines on metal 3, ports labelled |

@@ -51,35 +51,32 @@ Every corner, the mismatch statistics, the settling transients and the model's p
 datasheet, [doc/datasheet.md](doc/datasheet.md), which `make datasheet` generates from the same run.
 A single figure is reproduced with `make BENCH CORNER=...`, for example `make sweep CORNER=slow_cold`.
 
-The table and the datasheet come from `make signoff` on commit 9f78122, transistor level with the drawn
-leaves extracted. That run found gain_step_settle at 51.8 us in three of its ten mismatch samples, so the
-couplings behind S4 were then given shorter time constants (doc/failures/gain-step-mismatch-lobe.md). On
-the committed design, single-bench runs (`make BENCH CORNER=...`) give gain_step_settle 12.0 to 37.8 us
-over the same ten samples, the lower -3 dB point 111.2 kHz at tt and 136.9 kHz at fast_hot, and a range
-error of 1.73% at tt. The next sign-off run renews every figure here.
+The table and the datasheet come from the sign-off run of `.ci/run` (`make check`) on a clean clone
+of commit 4963c6c, transistor level with the drawn leaves extracted and every other block from its
+schematic. The commits after it change only documents.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| range error, worse step end (range_typical, range_corners) | 2% at tt, 15% | 1.69% | 9.52% (slow_cold) |
-| deviation from the best-fit line (linearity) | 1.0 dB | 0.053 dB | 0.095 dB (slow_hot) |
-| step error from the mean step (stretch row) | 0.15 dB | 0.048 dB | 0.125 dB (slow_cold) |
-| lower -3 dB point at code 15, step word 7 | 200 kHz or less | 74.4 kHz | 91.4 kHz (fast_hot) |
-| upper -3 dB point at code 15, step word 7 | 20 MHz or more | 38.6 MHz | 30.5 MHz (slow_cold) |
-| IM3 at 50 mV per tone out, 10 and 11 MHz | -30 dBc or less | -40.7 dBc | -33.1 dBc (slow_cold) |
+| range error, worse step end (range_typical, range_corners) | 2% at tt, 15% | 1.73% | 9.43% (slow_hot) |
+| deviation from the best-fit line (linearity) | 1.0 dB | 0.048 dB | 0.111 dB (slow_cold) |
+| step error from the mean step (stretch row) | 0.15 dB | 0.058 dB | 0.212 dB (slow_cold, missed, listed in signoff/pending) |
+| lower -3 dB point at code 15, step word 7 | 200 kHz or less | 111.2 kHz | 136.9 kHz (fast_hot) |
+| upper -3 dB point at code 15, step word 7 | 20 MHz or more | 38.7 MHz | 30.6 MHz (slow_cold) |
+| IM3 at 50 mV per tone out, 10 and 11 MHz | -30 dBc or less | -40.5 dBc | -32.8 dBc (slow_cold) |
 | input-referred noise at 1 MHz, code 15 | 15 nV/rtHz at tt | 11.8 nV/rtHz | 14.2 nV/rtHz (slow_hot, stretch row) |
 | power at code 15, buffer included | 9 mW at tt | 5.66 mW | 8.73 mW (fast_hot, stretch row) |
 | step DAC loop phase margin | 60 deg or more | 80.7 deg | 73.2 deg (fast_hot) |
-| bias start-up, worst of 1 us and 100 us ramps and pd falling | 10 us | 0.86 us | 1.28 us (slow_cold) |
-| output settling after a gain change (gain_step_settle) | 40 us | 3.1 us | 51.8 us (slow_cold sample 5, 10 mismatch samples), 37.8 us after the fix below |
-| model against transistors at 1 MHz, every code, both step ends (model_agreement) | 0.3 dB | 0.031 dB | 0.065 dB (fast_hot) |
-| supply current with pd high, code 15, output loads in place (pd_current_typical, pd_current_corners) | 1 uA at tt, 10 uA | 3.2 nA | 44.2 nA (fast_hot) |
-| gain within 0.2 dB and output level within 5 mV after pd falls (wake_up) | 20 us | 9.0 us | 14.9 us (slow_hot) |
-| output level within 5 mV after settle falls on a zero crossing, input common mode at vcm (fast_settle, fast_settle_corners, open) | 1 us | 1.55 us | 2.42 us (slow_cold sample 6, mismatch) |
-| the same at 0.3 V and vdd - 0.3 V input common mode, zero crossing and peak (fast_settle_far, fast_settle_far_peak) | 40 us | 9.2 us | 12.1 us (fast_hot) |
+| bias start-up, worst of 1 us and 100 us ramps and pd falling | 10 us | 3.51 us | 5.79 us (slow_cold) |
+| output settling after a gain change (gain_step_settle) | 40 us | 3.2 us | 21.8 us (slow_cold sample 6, 10 mismatch samples) |
+| model against transistors at 1 MHz, every code, both step ends (model_agreement) | 0.3 dB | 0.029 dB | 0.063 dB (fast_hot) |
+| supply current with pd high, code 15, output loads in place (pd_current_typical, pd_current_corners) | 1 uA at tt, 10 uA | 3.0 nA | 38.0 nA (fast_hot) |
+| gain within 0.2 dB and output level within 5 mV after pd falls (wake_up) | 20 us | 5.4 us | 6.5 us (slow_hot) |
+| output level within 5 mV after settle falls on a zero crossing, input common mode at vcm (fast_settle, fast_settle_corners, open) | 1 us | 1.43 us | 1.78 us (slow_cold sample 4, mismatch) |
+| the same at 0.3 V and vdd - 0.3 V input common mode, zero crossing and peak (fast_settle_far, fast_settle_far_peak) | 40 us | 5.5 us | 6.4 us (slow_cold) |
 
 Mismatch runs at slow_cold, 30 samples with fixed seeds: all 30 monotonic, worst single-step error
-0.259 dB (limit 0.5 dB), worst output offset at code 15 2.93 mV (limit 60 mV), worst range error
-12.6% (range_mismatch, limit 15%). The 200-sample run of `make mismatch-long` and the blocks'
+0.353 dB (limit 0.5 dB), worst output offset at code 15 3.04 mV (limit 60 mV), worst range error
+13.7% (range_mismatch, limit 15%). The 200-sample run of `make mismatch-long` and the blocks'
 benches at the crossings of the supply, temperature and passive ranges (`make crossings`) are in
 doc/crossings.md.
 

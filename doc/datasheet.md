@@ -36,7 +36,7 @@ To change the gain, you present both words and pulse load high. The latches are 
 
 ## How the figures were made
 
-Unless a table says otherwise, every figure is from the whole-circuit sign-off run `signoff run signoff/cerastep.toml` (`make signoff`), which left its results in build/signoff/cerastep and ended in SIGNOFF FAIL. Each table names its bench, and `make BENCH CORNER=C` repeats one bench at one corner. Figures marked as the model's come from the real-number SystemVerilog model in Icarus, whose parameters are taken from block runs at the same corner.
+Unless a table says otherwise, every figure is from the whole-circuit sign-off run `signoff run signoff/cerastep.toml` (`make signoff`), which left its results in build/signoff/cerastep and ended in SIGNOFF OPEN. Each table names its bench, and `make BENCH CORNER=C` repeats one bench at one corner. Figures marked as the model's come from the real-number SystemVerilog model in Icarus, whose parameters are taken from block runs at the same corner.
 
 The transistor figures simulate pga_cell, pga_couple and pga_mux from their extracted layout (capacitance only) in every chain position, and bias_gm, dac_amp, out_buffer, out_couple, pga_couple1, pga_couple2, step_dac and the control logic's standard cells from their schematics, as the netlists of the run show.
 
@@ -61,61 +61,61 @@ Gain in dB, transistors, sweep bench:
 
 | Code | tt, word 0 | tt, word 7 | slow_cold, word 0 | slow_cold, word 7 | slow_hot, word 0 | slow_hot, word 7 | fast_hot, word 0 | fast_hot, word 7 |
 |---|---|---|---|---|---|---|---|---|
-| 0 | -0.48 | -0.48 | -0.64 | -0.64 | -0.55 | -0.55 | -0.45 | -0.45 |
-| 1 | 1.54 | 2.47 | 1.19 | 2.31 | 1.30 | 2.17 | 1.76 | 2.49 |
-| 2 | 3.56 | 5.42 | 3.07 | 5.30 | 3.17 | 4.91 | 3.96 | 5.43 |
-| 3 | 5.57 | 8.37 | 4.89 | 8.24 | 5.01 | 7.63 | 6.16 | 8.37 |
-| 4 | 7.55 | 11.29 | 6.66 | 11.13 | 6.82 | 10.32 | 8.33 | 11.29 |
-| 5 | 9.56 | 14.25 | 8.48 | 14.07 | 8.66 | 13.04 | 10.52 | 14.24 |
-| 6 | 11.57 | 17.21 | 10.32 | 17.03 | 10.51 | 15.78 | 12.71 | 17.19 |
-| 7 | 13.57 | 20.16 | 12.13 | 19.96 | 12.33 | 18.50 | 14.89 | 20.13 |
-| 8 | 15.52 | 23.06 | 13.82 | 22.78 | 14.08 | 21.15 | 17.02 | 23.03 |
-| 9 | 17.52 | 26.02 | 15.64 | 25.72 | 15.90 | 23.87 | 19.19 | 25.97 |
-| 10 | 19.53 | 28.99 | 17.51 | 28.70 | 17.75 | 26.62 | 21.37 | 28.93 |
-| 11 | 21.52 | 31.95 | 19.31 | 31.63 | 19.55 | 29.34 | 23.53 | 31.87 |
-| 12 | 23.48 | 34.88 | 21.07 | 34.52 | 21.33 | 32.03 | 25.67 | 34.80 |
-| 13 | 25.47 | 37.84 | 22.88 | 37.44 | 23.13 | 34.75 | 27.82 | 37.74 |
-| 14 | 27.46 | 40.81 | 24.71 | 40.39 | 24.94 | 37.48 | 29.97 | 40.69 |
-| 15 | 29.44 | 43.76 | 26.51 | 43.32 | 26.73 | 40.20 | 32.11 | 43.63 |
+| 0 | -0.53 | -0.53 | -0.81 | -0.81 | -0.64 | -0.64 | -0.49 | -0.49 |
+| 1 | 1.48 | 2.41 | 1.02 | 2.14 | 1.22 | 2.09 | 1.70 | 2.43 |
+| 2 | 3.50 | 5.36 | 2.95 | 5.19 | 3.10 | 4.84 | 3.90 | 5.37 |
+| 3 | 5.50 | 8.30 | 4.77 | 8.12 | 4.94 | 7.56 | 6.09 | 8.30 |
+| 4 | 7.49 | 11.23 | 6.53 | 11.00 | 6.74 | 10.24 | 8.27 | 11.23 |
+| 5 | 9.49 | 14.17 | 8.35 | 13.94 | 8.58 | 12.96 | 10.45 | 14.16 |
+| 6 | 11.51 | 17.14 | 10.22 | 16.93 | 10.44 | 15.71 | 12.65 | 17.12 |
+| 7 | 13.50 | 20.09 | 12.03 | 19.86 | 12.26 | 18.42 | 14.81 | 20.05 |
+| 8 | 15.44 | 22.98 | 13.63 | 22.60 | 13.98 | 21.04 | 16.95 | 22.96 |
+| 9 | 17.43 | 25.93 | 15.46 | 25.54 | 15.80 | 23.77 | 19.11 | 25.89 |
+| 10 | 19.46 | 28.92 | 17.39 | 28.58 | 17.67 | 26.54 | 21.30 | 28.86 |
+| 11 | 21.44 | 31.87 | 19.19 | 31.51 | 19.47 | 29.26 | 23.45 | 31.78 |
+| 12 | 23.42 | 34.81 | 20.94 | 34.38 | 21.25 | 31.95 | 25.61 | 34.74 |
+| 13 | 25.40 | 37.76 | 22.75 | 37.31 | 23.05 | 34.66 | 27.75 | 37.66 |
+| 14 | 27.40 | 40.74 | 24.61 | 40.29 | 24.87 | 37.41 | 29.91 | 40.62 |
+| 15 | 29.37 | 43.69 | 26.40 | 43.21 | 26.66 | 40.12 | 32.03 | 43.55 |
 
 Gain in dB at code 15 against the step word, transistors, sweep bench:
 
 | Step word | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| 0 | 29.44 | 26.51 | 26.73 | 32.11 |
-| 1 | 31.48 | 29.06 | 28.64 | 33.72 |
-| 2 | 33.52 | 31.56 | 30.56 | 35.34 |
-| 3 | 35.57 | 34.02 | 32.49 | 36.97 |
-| 4 | 37.62 | 36.43 | 34.41 | 38.62 |
-| 5 | 39.67 | 38.79 | 36.34 | 40.28 |
-| 6 | 41.72 | 41.08 | 38.27 | 41.95 |
-| 7 | 43.76 | 43.32 | 40.20 | 43.63 |
+| 0 | 29.37 | 26.40 | 26.66 | 32.03 |
+| 1 | 31.40 | 28.95 | 28.57 | 33.64 |
+| 2 | 33.45 | 31.46 | 30.49 | 35.26 |
+| 3 | 35.50 | 33.92 | 32.41 | 36.89 |
+| 4 | 37.55 | 36.33 | 34.34 | 38.54 |
+| 5 | 39.60 | 38.68 | 36.27 | 40.20 |
+| 6 | 41.64 | 40.98 | 38.19 | 41.87 |
+| 7 | 43.69 | 43.21 | 40.12 | 43.55 |
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
 | step words rise monotonically (1 = yes) | step_word_monotonic | at least 1 | 1 | 1 | 1 | 1 | met |
-| worst step word from seven equal steps (dB) | step_word_error | at most 0.5 dB | 0.009 | 0.321 | 0.014 | 0.072 | met |
+| worst step word from seven equal steps (dB) | step_word_error | at most 0.5 dB | 0.009 | 0.322 | 0.014 | 0.072 | met |
 
 The full sweep of all 8 step words and 16 codes comes from the model (`make model-sweep`, build/model_sweep/tt.txt, parameters from the model bench at tt). Gain in dB at 1 MHz, model:
 
 | Code | word 0 | word 1 | word 2 | word 3 | word 4 | word 5 | word 6 | word 7 |
 |---|---|---|---|---|---|---|---|---|
-| 0 | -0.47 | -0.47 | -0.47 | -0.47 | -0.47 | -0.47 | -0.47 | -0.47 |
-| 1 | 1.55 | 1.68 | 1.81 | 1.94 | 2.08 | 2.21 | 2.34 | 2.48 |
-| 2 | 3.56 | 3.83 | 4.09 | 4.36 | 4.63 | 4.89 | 5.16 | 5.43 |
-| 3 | 5.57 | 5.97 | 6.37 | 6.77 | 7.17 | 7.58 | 7.98 | 8.38 |
-| 4 | 7.55 | 8.08 | 8.62 | 9.15 | 9.69 | 10.23 | 10.76 | 11.30 |
-| 5 | 9.56 | 10.23 | 10.89 | 11.57 | 12.24 | 12.91 | 13.58 | 14.25 |
-| 6 | 11.57 | 12.37 | 13.18 | 13.99 | 14.79 | 15.60 | 16.41 | 17.22 |
-| 7 | 13.57 | 14.51 | 15.45 | 16.39 | 17.34 | 18.28 | 19.23 | 20.17 |
-| 8 | 15.51 | 16.59 | 17.67 | 18.75 | 19.83 | 20.91 | 21.99 | 23.07 |
-| 9 | 17.51 | 18.72 | 19.94 | 21.15 | 22.37 | 23.59 | 24.81 | 26.03 |
-| 10 | 19.52 | 20.87 | 22.22 | 23.58 | 24.94 | 26.29 | 27.65 | 29.01 |
-| 11 | 21.51 | 22.99 | 24.49 | 25.98 | 27.48 | 28.97 | 30.47 | 31.96 |
-| 12 | 23.47 | 25.10 | 26.73 | 28.36 | 30.00 | 31.63 | 33.27 | 34.90 |
-| 13 | 25.45 | 27.22 | 28.99 | 30.76 | 32.54 | 34.31 | 36.09 | 37.86 |
-| 14 | 27.44 | 29.34 | 31.26 | 33.17 | 35.09 | 37.00 | 38.92 | 40.83 |
-| 15 | 29.41 | 31.46 | 33.51 | 35.57 | 37.62 | 39.68 | 41.74 | 43.79 |
+| 0 | -0.52 | -0.52 | -0.52 | -0.52 | -0.52 | -0.52 | -0.52 | -0.52 |
+| 1 | 1.49 | 1.62 | 1.75 | 1.88 | 2.02 | 2.15 | 2.28 | 2.42 |
+| 2 | 3.50 | 3.77 | 4.03 | 4.30 | 4.57 | 4.83 | 5.10 | 5.37 |
+| 3 | 5.51 | 5.91 | 6.31 | 6.71 | 7.11 | 7.51 | 7.91 | 8.31 |
+| 4 | 7.49 | 8.02 | 8.55 | 9.09 | 9.62 | 10.16 | 10.70 | 11.23 |
+| 5 | 9.49 | 10.15 | 10.82 | 11.49 | 12.16 | 12.84 | 13.51 | 14.18 |
+| 6 | 11.51 | 12.31 | 13.12 | 13.92 | 14.73 | 15.54 | 16.34 | 17.15 |
+| 7 | 13.50 | 14.44 | 15.38 | 16.32 | 17.27 | 18.21 | 19.15 | 20.10 |
+| 8 | 15.44 | 16.51 | 17.59 | 18.67 | 19.75 | 20.83 | 21.91 | 22.99 |
+| 9 | 17.43 | 18.64 | 19.85 | 21.07 | 22.29 | 23.51 | 24.72 | 25.94 |
+| 10 | 19.45 | 20.80 | 22.15 | 23.51 | 24.87 | 26.22 | 27.58 | 28.93 |
+| 11 | 21.43 | 22.92 | 24.41 | 25.90 | 27.40 | 28.90 | 30.39 | 31.88 |
+| 12 | 23.41 | 25.03 | 26.66 | 28.29 | 29.93 | 31.57 | 33.20 | 34.83 |
+| 13 | 25.38 | 27.15 | 28.92 | 30.69 | 32.46 | 34.24 | 36.01 | 37.78 |
+| 14 | 27.38 | 29.28 | 31.19 | 33.11 | 35.02 | 36.94 | 38.85 | 40.76 |
+| 15 | 29.34 | 31.39 | 33.44 | 35.50 | 37.55 | 39.61 | 41.66 | 43.71 |
 
 ## Step accuracy and range
 
@@ -123,13 +123,13 @@ The range is the gain at code 15 minus that at code 0, held against 30 dB at ste
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| range at step word 0 (dB) |  |  | 29.92 | 27.14 | 27.28 | 32.56 |  |
-| range at step word 7 (dB) |  |  | 44.24 | 43.95 | 40.75 | 44.08 |  |
-| mean step at step word 0 (dB) |  |  | 1.994 | 1.810 | 1.819 | 2.171 |  |
-| mean step at step word 7 (dB) |  |  | 2.949 | 2.930 | 2.717 | 2.938 |  |
-| range error, worse end (%) | range_typical, range_corners | range_typical at most 2.0 %, range_corners at most 15.0 % | 1.69 | 9.52 | 9.45 | 8.53 | met |
-| deviation from the best-fit line (dB) | linearity | at most 1.0 dB | 0.053 | 0.066 | 0.095 | 0.087 | met |
-| step error from the mean step (dB) | step_error_stretch | at most 0.15 dB (stretch) | 0.048 | 0.125 | 0.068 | 0.037 | met, stretch |
+| range at step word 0 (dB) |  |  | 29.90 | 27.21 | 27.29 | 32.52 |  |
+| range at step word 7 (dB) |  |  | 44.22 | 44.02 | 40.75 | 44.04 |  |
+| mean step at step word 0 (dB) |  |  | 1.993 | 1.814 | 1.819 | 2.168 |  |
+| mean step at step word 7 (dB) |  |  | 2.948 | 2.935 | 2.717 | 2.936 |  |
+| range error, worse end (%) | range_typical, range_corners | range_typical at most 2.0 %, range_corners at most 15.0 % | 1.73 | 9.28 | 9.43 | 8.41 | met |
+| deviation from the best-fit line (dB) | linearity | at most 1.0 dB | 0.048 | 0.111 | 0.097 | 0.075 | met |
+| step error from the mean step (dB) | step_error_stretch | at most 0.15 dB (stretch) | 0.058 | 0.212 | 0.103 | 0.044 | missed, stretch |
 
 ## Passband
 
@@ -139,9 +139,9 @@ The passband bench runs .ac from 1 kHz to 1 GHz at code 15, step word 7, transis
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| peak gain (dB) |  |  | 43.77 | 43.32 | 40.20 | 43.64 |  |
-| lower -3 dB point (kHz) | passband_low | at most 200 kHz | 74.4 | 62.4 | 58.8 | 91.4 | met |
-| upper -3 dB point (MHz) | passband_high | at least 20 MHz | 38.6 | 30.5 | 33.0 | 47.1 | met |
+| peak gain (dB) |  |  | 43.71 | 43.22 | 40.13 | 43.59 |  |
+| lower -3 dB point (kHz) | passband_low | at most 200 kHz | 111.2 | 93.0 | 87.7 | 136.9 | met |
+| upper -3 dB point (MHz) | passband_high | at least 20 MHz | 38.7 | 30.6 | 33.0 | 47.1 | met |
 
 ## Intermodulation
 
@@ -149,10 +149,10 @@ The two_tone bench sets the input for 50 mV peak per tone at the output with .ac
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| tone level reached (mV) |  |  | 49.98 | 49.95 | 49.97 | 50.00 |  |
-| IM3 at 9 MHz (dBc) |  |  | -43.4 | -34.0 | -43.1 | -53.6 |  |
-| IM3 at 12 MHz (dBc) |  |  | -40.7 | -33.1 | -40.9 | -47.1 |  |
-| IM3, worse side (dBc) | im3 | at most -30 dBc | -40.7 | -33.1 | -40.9 | -47.1 | met |
+| tone level reached (mV) |  |  | 49.98 | 49.95 | 49.98 | 50.00 |  |
+| IM3 at 9 MHz (dBc) |  |  | -43.0 | -33.7 | -42.8 | -52.8 |  |
+| IM3 at 12 MHz (dBc) |  |  | -40.5 | -32.8 | -40.6 | -46.9 |  |
+| IM3, worse side (dBc) | im3 | at most -30 dBc | -40.5 | -32.8 | -40.6 | -46.9 | met |
 
 ## Noise and power
 
@@ -169,49 +169,49 @@ Mismatch runs use fixed seeds at slow_cold, untrimmed: the mismatch bench (step 
 
 | Figure | Bench | Samples | Mean | Sigma | Least | Greatest | Row | Limit | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| mean step at step word 7 (dB) | mismatch | 30 | 2.933 | 0.043 | 2.845 | 3.005 |  |  |  |
-| deviation from the best-fit line (dB) | mismatch | 30 | 0.077 | 0.024 | 0.030 | 0.129 |  |  |  |
-| step error from the sample's mean step (dB) | mismatch | 30 | 0.138 | 0.054 | 0.029 | 0.259 | mismatch_step_error | at most 0.5 dB | met |
-| differential output offset at code 15 (mV) | mismatch | 30 | 1.14 | 0.71 | 0.08 | 2.93 | mismatch_offset | at most 60 mV | met |
-| range at step word 0 (dB) | range | 30 | 27.18 | 0.46 | 26.22 | 28.20 |  |  |  |
-| range at step word 7 (dB) | range | 30 | 43.99 | 0.64 | 42.67 | 45.08 |  |  |  |
-| range error, worse end (%) | range | 30 | 9.41 | 1.53 | 5.99 | 12.60 | range_mismatch | at most 15.0 % | met |
-| output settling after a gain change (us) | gain_step | 10 | 32.5 | 12.9 | 15.6 | 51.8 | gain_step_settle | at most 40 us | missed |
-| vcn excursion after a gain change (mV) | gain_step | 10 | 73.1 | 0.9 | 71.8 | 74.3 |  |  |  |
-| vbn excursion after a gain change (%) | gain_step | 10 | 6.03 | 0.23 | 5.71 | 6.36 |  |  |  |
+| mean step at step word 7 (dB) | mismatch | 30 | 2.916 | 0.058 | 2.818 | 3.029 |  |  |  |
+| deviation from the best-fit line (dB) | mismatch | 30 | 0.120 | 0.028 | 0.067 | 0.180 |  |  |  |
+| step error from the sample's mean step (dB) | mismatch | 30 | 0.224 | 0.060 | 0.109 | 0.353 | mismatch_step_error | at most 0.5 dB | met |
+| differential output offset at code 15 (mV) | mismatch | 30 | 1.15 | 0.81 | 0.01 | 3.04 | mismatch_offset | at most 60 mV | met |
+| range at step word 0 (dB) | range | 30 | 27.04 | 0.61 | 25.90 | 28.45 |  |  |  |
+| range at step word 7 (dB) | range | 30 | 43.74 | 0.87 | 42.27 | 45.44 |  |  |  |
+| range error, worse end (%) | range | 30 | 9.86 | 2.02 | 5.17 | 13.67 | range_mismatch | at most 15.0 % | met |
+| output settling after a gain change (us) | gain_step | 10 | 16.3 | 5.1 | 8.0 | 21.8 | gain_step_settle | at most 40 us | met |
+| vcn excursion after a gain change (mV) | gain_step | 10 | 73.3 | 0.3 | 72.9 | 73.9 |  |  |  |
+| vbn excursion after a gain change (%) | gain_step | 10 | 5.96 | 0.15 | 5.75 | 6.18 |  |  |  |
 
 30 of 30 mismatch samples are monotonic over the sixteen codes (row mismatch_monotonic, met).
 
 ## Settling after a gain change
 
-The gain_step bench changes the gain word from 0 to 15 and from 7 to 8 at step word 7, under a 1 MHz tone, with the input common mode at 0.3 V and at vdd - 0.3 V. Enabling a section steps the next coupling by the section's output offset, and that step decays with the coupling's time constant. The output settles when its level and its tone swing stay within 5 mV of their final values, averaged over one tone period. vbn and vcn are the cells' bias and control voltages. The slowest mismatch sample (slow_cold sample 5) is shown beside the corners without mismatch, transistors.
+The gain_step bench changes the gain word from 0 to 15 and from 7 to 8 at step word 7, under a 1 MHz tone, with the input common mode at 0.3 V and at vdd - 0.3 V. Enabling a section steps the next coupling by the section's output offset, and that step decays with the coupling's time constant. The output settles when its level and its tone swing stay within 5 mV of their final values, averaged over one tone period. vbn and vcn are the cells' bias and control voltages. The slowest mismatch sample (slow_cold sample 6) is shown beside the corners without mismatch, transistors.
 
 ![Output level and vcn after a gain change from 0 to 15, input common mode 0.3 V, gain_step bench](datasheet_settling.png)
 
 | Run | Change | Input common mode | Output settles (us) | vbn moves (%) | vcn moves (mV) |
 |---|---|---|---|---|---|
-| tt | 0 to 15 | 0.3 V | 3.15 | 9.69 | 112.53 |
-| tt | 7 to 8 | 0.3 V | 0.00 | 4.21 | 22.38 |
-| tt | 0 to 15 | vdd - 0.3 V | 3.09 | 6.18 | 88.54 |
-| tt | 7 to 8 | vdd - 0.3 V | 1.01 | 4.11 | 25.61 |
-| slow_hot | 0 to 15 | 0.3 V | 5.08 | 8.31 | 105.91 |
-| slow_hot | 7 to 8 | 0.3 V | 0.00 | 4.22 | 22.44 |
-| slow_hot | 0 to 15 | vdd - 0.3 V | 4.21 | 5.55 | 84.53 |
-| slow_hot | 7 to 8 | vdd - 0.3 V | 1.02 | 4.25 | 26.69 |
-| fast_hot | 0 to 15 | 0.3 V | 4.12 | 12.75 | 152.45 |
-| fast_hot | 7 to 8 | 0.3 V | 0.00 | 5.30 | 29.81 |
-| fast_hot | 0 to 15 | vdd - 0.3 V | 4.01 | 9.11 | 126.03 |
-| fast_hot | 7 to 8 | vdd - 0.3 V | 0.00 | 5.22 | 30.32 |
-| slow_cold sample 5 | 0 to 15 | 0.3 V | 51.84 | 6.36 | 72.43 |
-| slow_cold sample 5 | 7 to 8 | 0.3 V | 35.92 | 2.93 | 15.78 |
-| slow_cold sample 5 | 0 to 15 | vdd - 0.3 V | 50.17 | 3.81 | 56.51 |
-| slow_cold sample 5 | 7 to 8 | vdd - 0.3 V | 33.72 | 2.97 | 21.98 |
+| tt | 0 to 15 | 0.3 V | 3.16 | 9.71 | 112.72 |
+| tt | 7 to 8 | 0.3 V | 0.00 | 4.21 | 22.22 |
+| tt | 0 to 15 | vdd - 0.3 V | 2.66 | 6.14 | 88.66 |
+| tt | 7 to 8 | vdd - 0.3 V | 1.01 | 4.12 | 25.74 |
+| slow_hot | 0 to 15 | 0.3 V | 5.77 | 8.30 | 105.91 |
+| slow_hot | 7 to 8 | 0.3 V | 0.00 | 4.21 | 22.53 |
+| slow_hot | 0 to 15 | vdd - 0.3 V | 3.67 | 5.55 | 84.50 |
+| slow_hot | 7 to 8 | vdd - 0.3 V | 0.00 | 4.25 | 26.90 |
+| fast_hot | 0 to 15 | 0.3 V | 3.68 | 12.68 | 151.95 |
+| fast_hot | 7 to 8 | 0.3 V | 0.00 | 5.30 | 29.58 |
+| fast_hot | 0 to 15 | vdd - 0.3 V | 2.95 | 9.10 | 125.97 |
+| fast_hot | 7 to 8 | vdd - 0.3 V | 1.00 | 5.23 | 30.23 |
+| slow_cold sample 6 | 0 to 15 | 0.3 V | 20.40 | 6.09 | 72.98 |
+| slow_cold sample 6 | 7 to 8 | 0.3 V | 6.45 | 2.95 | 16.61 |
+| slow_cold sample 6 | 0 to 15 | vdd - 0.3 V | 21.84 | 3.66 | 58.03 |
+| slow_cold sample 6 | 7 to 8 | vdd - 0.3 V | 7.28 | 3.01 | 22.41 |
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| output settling, worst change (us) | gain_step_settle_corners | at most 40 us | 3.1 | - | 5.1 | 4.1 | met |
+| output settling, worst change (us) | gain_step_settle_corners | at most 40 us | 3.2 | - | 5.8 | 3.7 | met |
 
-Row gain_step_settle holds every mismatch sample to at most 40 us (missed). Allow this settling time after a gain change before you use the output.
+Row gain_step_settle holds every mismatch sample to at most 40 us (met). Allow this settling time after a gain change before you use the output.
 
 ## Power-down and fast settling
 
@@ -235,28 +235,28 @@ The pd_current bench holds pd high at code 15 with the output loads in place and
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| supply current with pd high (uA) | pd_current_typical, pd_current_corners | pd_current_typical at most 1 uA, pd_current_corners at most 10 uA | 0.003 | 0.002 | 0.009 | 0.044 | met |
-| wake-up, level and gain (us) | wake_up | at most 20 us | 9.00 | 12.00 | 14.90 | 7.50 | met |
-| wake-up, output level (us) |  |  | 0.00 | 0.00 | 0.00 | 5.13 |  |
-| wake-up, gain (us) |  |  | 9.00 | 12.00 | 14.90 | 7.50 |  |
-| wake-up, vbn (us) |  |  | 1.57 | 1.98 | 1.74 | 1.42 |  |
-| wake-up, vcn (us) |  |  | 2.69 | 3.88 | 3.24 | 2.08 |  |
-| fast settling, release on a zero crossing (us) | fast_settle_corners | at most 1 us | 1.553 | - | 0.628 | 1.461 | pending |
-| fast settling, release on the peak (us) |  |  | 7.133 | - | 2.548 | 6.901 |  |
-| capture at a peak release (mV) |  |  | 27.58 | - | 20.84 | 23.69 |  |
-| far common modes, release on a zero crossing (us) | fast_settle_far | at most 40 us | 1.47 | 0.69 | 0.63 | 1.32 | met |
-| far common modes, release on the peak (us) | fast_settle_far_peak | at most 40 us | 9.19 | 8.77 | 8.81 | 12.08 | met |
-| far common modes, capture at a peak release (mV) |  |  | 27.53 | 27.79 | 19.16 | 23.58 |  |
+| supply current with pd high (uA) | pd_current_typical, pd_current_corners | pd_current_typical at most 1 uA, pd_current_corners at most 10 uA | 0.003 | 0.002 | 0.007 | 0.038 | met |
+| wake-up, level and gain (us) | wake_up | at most 20 us | 5.40 | 5.32 | 6.50 | 5.50 | met |
+| wake-up, output level (us) |  |  | 5.40 | 5.32 | 4.60 | 5.33 |  |
+| wake-up, gain (us) |  |  | 5.40 | 5.00 | 6.50 | 5.50 |  |
+| wake-up, vbn (us) |  |  | 1.56 | 1.96 | 1.73 | 1.41 |  |
+| wake-up, vcn (us) |  |  | 2.70 | 3.86 | 3.23 | 2.05 |  |
+| fast settling, release on a zero crossing (us) | fast_settle_corners | at most 1 us | 1.430 | - | 0.607 | 1.341 | pending |
+| fast settling, release on the peak (us) |  |  | 6.330 | - | 6.287 | 5.261 |  |
+| capture at a peak release (mV) |  |  | 20.94 | - | 16.97 | 16.37 |  |
+| far common modes, release on a zero crossing (us) | fast_settle_far | at most 40 us | 1.39 | 1.28 | 0.61 | 1.38 | met |
+| far common modes, release on the peak (us) | fast_settle_far_peak | at most 40 us | 5.52 | 6.42 | 6.09 | 4.64 | met |
+| far common modes, capture at a peak release (mV) |  |  | 21.12 | 22.06 | 16.34 | 16.42 |  |
 
 At slow_cold the fast_settle bench runs 10 mismatch samples with fixed seeds. Each sample's figures are read from its own folder, transistors.
 
 | Figure | Bench | Samples | Mean | Sigma | Least | Greatest | Row | Limit | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| fast settling, release on a zero crossing (us) | fast_settle | 10 | 1.328 | 0.556 | 0.677 | 2.418 | fast_settle | at most 1 us | pending |
-| fast settling, release on the peak (us) | fast_settle | 10 | 6.842 | 0.232 | 6.477 | 7.238 |  |  |  |
-| capture at a peak release (mV) | fast_settle | 10 | 29.39 | 3.12 | 24.75 | 36.00 |  |  |  |
+| fast settling, release on a zero crossing (us) | fast_settle | 10 | 1.334 | 0.323 | 0.718 | 1.778 | fast_settle | at most 1 us | pending |
+| fast settling, release on the peak (us) | fast_settle | 10 | 6.768 | 0.161 | 6.559 | 6.998 |  |  |  |
+| capture at a peak release (mV) | fast_settle | 10 | 22.60 | 2.39 | 19.66 | 26.40 |  |  |  |
 
-When settle falls, the couplings keep the part of the input signal that the raised corner had not yet passed, and that part then decays with the couplings' plain time constant. A slow signal at the input therefore leaves a step at the output on release. A tone well above the raised corner leaves little, and how much depends on its phase at the release. Released on the peak of the 1 MHz tone, the one-period output level steps by up to 36.0 mV with the input common mode at vcm (fast_settle bench, every corner and sample), and by up to 27.8 mV at the ends of the input common-mode range (fast_settle_far bench).
+When settle falls, the couplings keep the part of the input signal that the raised corner had not yet passed, and that part then decays with the couplings' plain time constant. A slow signal at the input therefore leaves a step at the output on release. A tone well above the raised corner leaves little, and how much depends on its phase at the release. Released on the peak of the 1 MHz tone, the one-period output level steps by up to 26.4 mV with the input common mode at vcm (fast_settle bench, every corner and sample), and by up to 22.1 mV at the ends of the input common-mode range (fast_settle_far bench).
 
 ## Start-up and step DAC
 
@@ -264,12 +264,12 @@ The startup bench ramps the supply from 0 V in 1 us and in 100 us with the bias 
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| bias settling after the supply ramp (us) |  |  | 0.86 | 1.28 | 1.21 | 0.75 |  |
+| bias settling after the supply ramp (us) |  |  | 3.51 | 5.79 | 3.58 | 1.95 |  |
 | loop crossover (MHz) |  |  | 1.58 | 1.33 | 1.15 | 1.91 |  |
 | loop gain at 1 kHz (dB) |  |  | 63.9 | 62.1 | 61.1 | 65.7 |  |
 | dV at step word 0 (mV) |  |  | 119.3 | 103.3 | 129.2 | 136.8 |  |
 | dV at step word 7 (mV) |  |  | 162.0 | 140.5 | 174.8 | 185.7 |  |
-| bias settled after the supply ramp, worse ramp (us) | bias_startup | at most 10 us | 0.86 | 1.28 | 1.21 | 0.75 | met |
+| bias settled after the supply ramp, worse ramp (us) | bias_startup | at most 10 us | 3.51 | 5.79 | 3.58 | 1.95 | met |
 | loop phase margin (deg) | dac_loop_stability | at least 60 deg | 80.7 | 89.0 | 81.7 | 73.2 | met |
 | top of R_ref against vref (mV) | dac_loop_regulation | at most 1 mV | 0.052 | 0.235 | 0.136 | 0.098 | met |
 | dac_amp output from the nearer rail (V) | dac_amp_headroom | at least 0.2 V | 0.731 | 0.435 | 0.647 | 0.970 | met |
@@ -303,16 +303,16 @@ The model bench simulates the blocks at each corner, writes the model's paramete
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| worst model error (dB) | model_agreement | at most 0.3 dB | 0.031 | 0.015 | 0.037 | 0.065 | met |
+| worst model error (dB) | model_agreement | at most 0.3 dB | 0.029 | 0.024 | 0.032 | 0.063 | met |
 
 Range and mean step at both step ends, and the -3 dB points at code 15, step word 7, from the model sweep (`make model-sweep`, build/model_sweep), model:
 
 | Corner | Range, word 0 (dB) | Mean step, word 0 (dB) | Range, word 7 (dB) | Mean step, word 7 (dB) | Lower -3 dB (kHz) | Upper -3 dB (MHz) |
 |---|---|---|---|---|---|---|
-| tt | 29.89 | 1.992 | 44.26 | 2.951 | 75.2 | 42.7 |
-| slow_cold | 27.13 | 1.809 | 43.94 | 2.929 | 62.7 | 34.7 |
-| slow_hot | 27.25 | 1.817 | 40.77 | 2.718 | 59.4 | 37.5 |
-| fast_hot | 32.50 | 2.166 | 44.08 | 2.939 | 92.4 | 52.0 |
+| tt | 29.87 | 1.991 | 44.24 | 2.949 | 113.0 | 42.8 |
+| slow_cold | 27.21 | 1.814 | 44.01 | 2.934 | 94.5 | 34.7 |
+| slow_hot | 27.26 | 1.817 | 40.77 | 2.718 | 89.2 | 37.5 |
+| fast_hot | 32.46 | 2.164 | 44.04 | 2.936 | 138.8 | 52.0 |
 
 Model parameters from the block runs (params.txt of each corner):
 
@@ -358,28 +358,28 @@ Model parameters from the block runs (params.txt of each corner):
 | couple4_db | -0.534 | -0.4851 | -0.4753 | -0.5979 |
 | couple4_corner_hz | 2.748e+04 | 2.312e+04 | 2.176e+04 | 3.364e+04 |
 | couple4_settle_ratio | 403 | 353.6 | 386.2 | 414 |
-| couple2_db | -0.2579 | -0.2333 | -0.2283 | -0.2901 |
-| couple2_corner_hz | 2.823e+04 | 2.368e+04 | 2.228e+04 | 3.469e+04 |
-| couple2_settle_ratio | 201.5 | 177.1 | 193.3 | 206.8 |
-| couple1_db | -0.129 | -0.1165 | -0.1139 | -0.1455 |
-| couple1_corner_hz | 2.84e+04 | 2.379e+04 | 2.239e+04 | 3.497e+04 |
-| couple1_settle_ratio | 102.1 | 89.79 | 97.93 | 104.7 |
-| out_couple_db | -0.07989 | -0.07719 | -0.07814 | -0.08321 |
-| out_couple_corner_hz | 1.521e+04 | 1.266e+04 | 1.19e+04 | 1.887e+04 |
-| out_couple_settle_ratio | 754 | 742.9 | 716.5 | 753.9 |
+| couple2_db | -0.2561 | -0.2314 | -0.2263 | -0.2886 |
+| couple2_corner_hz | 5.598e+04 | 4.696e+04 | 4.42e+04 | 6.88e+04 |
+| couple2_settle_ratio | 102.1 | 89.83 | 97.96 | 104.8 |
+| couple1_db | -0.1285 | -0.116 | -0.1134 | -0.1451 |
+| couple1_corner_hz | 5.584e+04 | 4.676e+04 | 4.404e+04 | 6.877e+04 |
+| couple1_settle_ratio | 52.42 | 46.18 | 50.28 | 53.76 |
+| out_couple_db | -0.06548 | -0.06136 | -0.06239 | -0.0706 |
+| out_couple_corner_hz | 3.033e+04 | 2.525e+04 | 2.374e+04 | 3.763e+04 |
+| out_couple_settle_ratio | 379.8 | 374.8 | 361.3 | 379.9 |
 | couple4_load_on_s | 5.033e-07 | 4.761e-07 | 4.487e-07 | 5.435e-07 |
-| couple2_load_on_s | 1.067e-06 | 1.003e-06 | 9.442e-07 | 1.161e-06 |
-| couple1_load_on_s | 2.178e-06 | 2.041e-06 | 1.922e-06 | 2.379e-06 |
-| out_couple_load_s | 2.799e-07 | 2.634e-07 | 2.479e-07 | 3.057e-07 |
+| couple2_load_on_s | 2.11e-06 | 1.985e-06 | 1.87e-06 | 2.294e-06 |
+| couple1_load_on_s | 4.272e-06 | 4.005e-06 | 3.774e-06 | 4.662e-06 |
+| out_couple_load_s | 5.556e-07 | 5.198e-07 | 4.885e-07 | 6.087e-07 |
 | couple4_load_off_s | 5.338e-07 | 5.017e-07 | 4.715e-07 | 5.807e-07 |
-| couple2_load_off_s | 1.099e-06 | 1.03e-06 | 9.683e-07 | 1.201e-06 |
-| couple1_load_off_s | 2.211e-06 | 2.069e-06 | 1.946e-06 | 2.421e-06 |
-| buffer_db | -0.3242 | -0.3369 | -0.3687 | -0.3101 |
-| buffer_pole_hz | 3.142e+08 | 2.952e+08 | 2.622e+08 | 3.441e+08 |
-| buffer_ground_db_per_v | -1.082 | -1.581 | -1.283 | -0.7528 |
+| couple2_load_off_s | 2.175e-06 | 2.039e-06 | 1.918e-06 | 2.374e-06 |
+| couple1_load_off_s | 4.338e-06 | 4.06e-06 | 3.823e-06 | 4.743e-06 |
+| buffer_db | -0.3295 | -0.3412 | -0.375 | -0.3172 |
+| buffer_pole_hz | 3.14e+08 | 2.953e+08 | 2.621e+08 | 3.436e+08 |
+| buffer_ground_db_per_v | -1.011 | -1.508 | -1.194 | -0.6704 |
 | buffer_current_a | 0.0004238 | 0.0003087 | 0.0004107 | 0.000587 |
 | ground_ohm | 1.476 | 1.313 | 2.047 | 1.487 |
-| out_cm_v | 0.8432 | 0.6992 | 0.6284 | 0.9661 |
+| out_cm_v | 0.8443 | 0.7001 | 0.6298 | 0.9676 |
 
 ## Control logic
 
@@ -399,6 +399,5 @@ These rows and parts of build/signoff/cerastep are not met or not built yet, as 
 
 | Item | State | Reason |
 |---|---|---|
-| row gain_step_settle | missed | 51.838 us (at most 40) at slow_cold sample 5; 10 values from 15.564 to 51.838, 3 outside |
-| row fast_settle | pending | out of reach after three recorded attempts (doc/attempts/fast_settle.md): a 1 MHz tone that restarts at a release leaves a level step of about 6 mV through the couplings' plain corners, which takes 1.3 to 1.6 us to fall within 5 mV |
-| row fast_settle_corners | pending | out of reach after three recorded attempts (doc/attempts/fast_settle.md): as fast_settle, best figure 1.55 us at tt |
+| row fast_settle | pending | out of reach after three recorded attempts (doc/attempts/fast_settle.md): a 1 MHz tone that restarts at a settle release leaves a level step of about 6 mV through the couplings' plain corners; best figures 0.68 to 2.42 us over the ten samples at slow_cold against 1 us |
+| row fast_settle_corners | pending | out of reach after three recorded attempts (doc/attempts/fast_settle.md): as fast_settle; best figures 1.55 us at tt, 0.63 us at slow_hot, 1.46 us at fast_hot against 1 us |

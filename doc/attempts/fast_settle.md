@@ -41,4 +41,6 @@ The rest is set by the plain corners. Every coupling behind S8a sees its tone st
 
 ## Why the row stays open
 
-A lower plain corner would shrink the step but lengthen the plain gain change, which gain_step_settle already holds at 35.7 us of 40 at slow_cold. A slower release trades the step for a longer excursion (attempt 2). So with this tone and these couplings, 5 mV within 1 us of a release is out of reach, and the best figures are those of attempt 3. The rows stay in signoff/pending. In the sign-off run on commit 9f78122 (`make signoff`, extracted pga_cell, pga_mux and pga_couple) fast_settle_corners read 1.55 us at tt, 0.63 us at slow_hot and 1.46 us at fast_hot, and fast_settle read 0.68 to 2.42 us over the ten mismatch samples at slow_cold, seven of them above 1 us.
+A lower plain corner would shrink the step but lengthen the plain gain change, which gain_step_settle holds at 21.8 us of 40 at slow_cold only because the couplings behind S4 were shortened. With their earlier, longer time constants it read 51.8 us in three of the ten samples. A slower release trades the step for a longer excursion (attempt 2). So with this tone and these couplings, 5 mV within 1 us of a release is out of reach, and the best figures are those of attempt 3. The rows stay in signoff/pending. In the sign-off run on commit 9f78122 (`make signoff`, extracted pga_cell, pga_mux and pga_couple) fast_settle_corners read 1.55 us at tt, 0.63 us at slow_hot and 1.46 us at fast_hot, and fast_settle read 0.68 to 2.42 us over the ten mismatch samples at slow_cold, seven of them above 1 us.
+
+After the couplings behind S4 got shorter time constants and the follower drains got their power-down switch, the sign-off run of `.ci/run` on commit 4963c6c (schematic couplings behind S4, extracted pga_cell, pga_mux and pga_couple) read 1.43 us at tt, 0.61 us at slow_hot and 1.34 us at fast_hot for fast_settle_corners, and 0.72 to 1.78 us over the ten mismatch samples at slow_cold for fast_settle, nine of them above 1 us.

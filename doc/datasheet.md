@@ -399,5 +399,5 @@ These rows and parts of build/signoff/cerastep are not met or not built yet, as 
 
 | Item | State | Reason |
 |---|---|---|
-| row fast_settle | pending | out of reach after three recorded attempts (doc/attempts/fast_settle.md): a 1 MHz tone that restarts at a settle release leaves a level step of about 6 mV through the couplings' plain corners; best figures 0.68 to 2.42 us over the ten samples at slow_cold against 1 us |
-| row fast_settle_corners | pending | out of reach after three recorded attempts (doc/attempts/fast_settle.md): as fast_settle; best figures 1.55 us at tt, 0.63 us at slow_hot, 1.46 us at fast_hot against 1 us |
+| row fast_settle | pending | out of reach after three recorded attempts (doc/attempts/fast_settle.md): a 1 MHz tone that restarts at a settle release leaves a level step of about 6 mV through the couplings' plain corners; best figures 0.72 to 1.78 us over the ten samples at slow_cold against 1 us |
+| row fast_settle_corners | pending | out of reach after three recorded attempts (doc/attempts/fast_settle.md): as fast_settle; best figures 1.43 us at tt, 0.61 us at slow_hot, 1.34 us at fast_hot against 1 us |

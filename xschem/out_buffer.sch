@@ -53,7 +53,7 @@ C {lab_pin.sym} 170 -230 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 130 -200 0 0 {name=l26 lab=pd}
 C {lab_pin.sym} 170 -170 0 0 {name=l27 lab=drain}
 C {lab_pin.sym} 170 -200 0 0 {name=l28 lab=vdd}
-T {opens both follower drains in power-down, so that vbuf can rest at vdd and out_couple keeps its charge. One device, because the two drain currents sum to a constant. About 0.5 kOhm at slow_cold drops 0.15 V of the 0.45 V spare, and L=0.35 keeps its leakage off the loads at fast_hot} 190 -260 0 0 0.2 0.2 {}
+T {opens both follower drains in power-down, so that vbuf can rest at vdd and out_couple keeps its charge. One device, because the two drain currents sum to a constant. At code 15 and slow_cold it drops 0.12 V and leaves the followers 0.8 V, and L=0.35 keeps its leakage off the loads at fast_hot} 190 -260 0 0 0.2 0.2 {}
 C {capa.sym} 900 0 0 0 {name=C5 m=1 value=20f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 900 -30 0 0 {name=l29 lab=drain}
 C {lab_pin.sym} 900 30 0 0 {name=l30 lab=vss}

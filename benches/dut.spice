@@ -13,6 +13,10 @@ xdut vdd 0 inp inn outp outn vref gain3 gain2 gain1 gain0 step2 step1 step0 load
 * transient operating point. Both nodes sit a nearly fixed drop below vdd at every corner.
 .nodeset v(xdut.xbias.vpc)={vdd-0.91} v(xdut.xdac.vg)={vdd-1.07}
 
+* Go straight to gmin stepping. Plain Newton iterations from this start fail at nearly every point,
+* and the stepping clears every node before it begins, so the skipped attempt only cost time.
+.options noopiter
+
 * supply and the system reference
 vsupply vdd 0 {vdd}
 vreference vref 0 1.2

@@ -1,5 +1,9 @@
 * Cerastep model block runs: supply, bias and step DAC with a tap-select drive
 
+* Go straight to gmin stepping. Plain Newton iterations fail at every point of the block runs, and
+* the stepping clears every node before it begins.
+.options noopiter
+
 * supply, reference, bias and step DAC
 vsupply vdd 0 {vdd}
 vreference vref 0 1.2

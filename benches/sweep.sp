@@ -3,6 +3,10 @@ Cerastep gain sweep over codes and step words
 .include $ROOT/benches/dut.spice
 .include $ROOT/benches/words.spice
 .options klu
+
+* Keep the operating point of each ac analysis, so that the headroom needs no .op of its own
+.options keepopinfo
+
 .param code=0 word=0 vcm_in={vdd-0.8} tone_a=0 tone_f1=10meg tone_f2=11meg
 
 .control
@@ -30,18 +34,16 @@ foreach word 0 7 1 2 3 4 5 6
     alter vgain1 dc = supply * (floor(code_value / 2) - 2 * floor(code_value / 4))
     alter vgain0 dc = supply * (code_value - 2 * floor(code_value / 2))
 
-    * first cell's tail headroom at full gain, both step ends
-    if ($code = 15) & (($word = 0) | ($word = 7))
-      op
-      let tail_vds = v(xdut.xs8a.xcell1.sink) - v(xdut.vss_cells)
-      echo "tail_vds_w{$word}_v = $&tail_vds"
-      destroy
-    end
-
     ac lin 1 1meg 1meg
     let gain_db = vdb(outp, outn)
     echo "$word $code $&gain_db" >> gains.txt
-    destroy
+
+    * first cell's tail headroom at full gain, both step ends
+    if ($code = 15) & (($word = 0) | ($word = 7))
+      let tail_vds = op1.v(xdut.xs8a.xcell1.sink) - op1.v(xdut.vss_cells)
+      echo "tail_vds_w{$word}_v = $&tail_vds"
+    end
+    destroy all
   end
 end
 .endc

@@ -12,6 +12,9 @@ rpd pd_drive pd 1k
 vsettle settle_drive 0 pwl(0 0 {switch} 0 {switch+1n} {vdd} {release} {vdd} {release+1n} 0)
 rsettle settle_drive settle 1k
 
+* record only the output that the release script reads
+.save v(outp) v(outn)
+
 .control
 set wr_singlescale
 shell rm -f far_*.txt
@@ -34,10 +37,9 @@ foreach common 0 1
         alterparam release = 5.25u
       end
       reset
-      tran 20n 52u 0 20n
+      tran 20n 52u 0 100n
       let output = v(outp) - v(outn)
-      let control_n = v(xdut.vcn)
-      wrdata far_{$common}_{$change}_{$phase}.txt output control_n
+      wrdata far_{$common}_{$change}_{$phase}.txt output
       destroy all
     end
   end

@@ -12,6 +12,9 @@ rpd pd_drive pd 1k
 vsettle settle_drive 0 0
 rsettle settle_drive settle 1k
 
+* record only what the settling script reads
+.save v(outp) v(outn) v(xdut.vbn) v(xdut.vcn)
+
 .control
 set wr_singlescale
 shell rm -f step_*.txt
@@ -28,7 +31,10 @@ foreach common 0 1
       alterparam code_to = 8
     end
     reset
-    tran 20n 62u 0 20n
+
+    * Cap the step at 50 ns, 20 points a tone period. Against a 20 ns cap this moved the settling
+    * figures by 0.06 us at most, at tt and in two slow_cold samples.
+    tran 20n 62u 0 50n
     let output = v(outp) - v(outn)
     let bias_n = v(xdut.vbn)
     let control_n = v(xdut.vcn)

@@ -73,11 +73,16 @@ cloadn outn 0 2p
 * and shows it as a false bias current.
 .options method=gear
 
+* record only the bias current, the supply and vcn
+.save i(vbias) v(vdd) v(vcn)
+
 .control
 set worst = 0
 set ramps = ( 1e-6 100e-6 1e-6 )
 set wakes = ( 0 0 1 )
-set steps = ( 50n 50n 10n )
+
+* The slow ramp rises by 3.6 mV in 200 ns, slowly enough for the bias to follow, so it takes 200 ns steps
+set steps = ( 50n 200n 10n )
 
 * Run the fast and the slow ramp, then pd falling with the supply up
 foreach case 1 2 3

@@ -2,7 +2,7 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
-set usage "tclsh scripts/im3_figures.tcl ?RECORD_FILE? | -split NODE..."
+set usage "tclsh scripts/im3_figures.tcl WINDOW ?RECORD_FILE? | -split WINDOW NODE..."
 
 # Check that both tones of a levelled output sit within 1% of 50 mV
 proc check_level {figures} {
@@ -14,17 +14,26 @@ proc check_level {figures} {
     return [dict get $level tone]
 }
 
-# Take the last 2 us of tones at 10 and 11 MHz
+# Window length in seconds, the last part of each record
+proc window_length {text usage} {
+    if {![measure::is_number $text] || $text <= 0} {
+        error "the window '$text' is not a positive number of seconds\nusage: $usage"
+    }
+    return $text
+}
+
+# Take the last WINDOW seconds of tones at 10 and 11 MHz
 if {[catch {
     if {[lindex $argv 0] eq "-split"} {
 
         # Report each probed node of the block chains; every chain output must be levelled
-        if {[llength $argv] < 2} {
+        if {[llength $argv] < 3} {
             error "usage: $usage"
         }
-        foreach node [lrange $argv 1 end] {
+        set window [window_length [lindex $argv 1] $usage]
+        foreach node [lrange $argv 2 end] {
             set path [measure::input_path {} split_$node.txt $usage]
-            set figures [measure::im3 [measure::read_rows $path 2] 10e6 11e6 2e-6]
+            set figures [measure::im3 [measure::read_rows $path 2] 10e6 11e6 $window]
             set tone [expr {0.5 * ([dict get $figures tone_low] + [dict get $figures tone_high])}]
             if {[string match *_out $node]} {
                 check_level $figures
@@ -33,8 +42,12 @@ if {[catch {
             puts [format "%s_im3_dbc = %.3f" $node [dict get $figures im3_dbc]]
         }
     } else {
-        set path [measure::input_path $argv two_tone.txt $usage]
-        set figures [measure::im3 [measure::read_rows $path 2] 10e6 11e6 2e-6]
+        if {![llength $argv]} {
+            error "usage: $usage"
+        }
+        set window [window_length [lindex $argv 0] $usage]
+        set path [measure::input_path [lrange $argv 1 end] two_tone.txt $usage]
+        set figures [measure::im3 [measure::read_rows $path 2] 10e6 11e6 $window]
         puts [format "tone_low_mv = %.3f" [expr {1e3 * [dict get $figures tone_low]}]]
         puts [format "tone_high_mv = %.3f" [expr {1e3 * [dict get $figures tone_high]}]]
         set tone [check_level $figures]

@@ -238,6 +238,13 @@ proc measure::im3 {rows f1 f2 span} {
         error "the record is shorter than the [expr {$span * 1e6}] us window"
     }
 
+    # Hann's main lobe spans two bins each side, so the window must hold two or more whole periods of
+    # the tone spacing, or the tones and products leak into each other
+    set spacings [expr {$span * ($f2 - $f1)}]
+    if {$spacings < 2.0 - 1e-6 || abs($spacings - round($spacings)) > 1e-6} {
+        error "a [expr {$span * 1e6}] us window cannot part tones [expr {($f2 - $f1) / 1e6}] MHz apart"
+    }
+
     # Sample well above the upper product
     set points [expr {int(ceil(64.0 * (2.0 * $f2 - $f1) * $span))}]
     set lower [tone_amplitude $times $values $start $span $f1 $points]

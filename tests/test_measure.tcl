@@ -61,12 +61,12 @@ check "swapped words 3 and 4 are not rising" {[dict get $figures word_monotonic]
 check "swapped words err by one step" {[near [dict get $figures word_error_db] [expr {15.0 / 7.0}] 1e-9]}
 
 # Two tones with known products, on an uneven time grid
-proc two_tone_record {low_product high_product {low_tone 0.05} {high_tone 0.05}} {
+proc two_tone_record {low_product high_product {low_tone 0.05} {high_tone 0.05} {span 3e-6}} {
     set rows {}
     set pi [expr {acos(-1.0)}]
     set t 0.0
     set k 0
-    while {$t <= 3e-6} {
+    while {$t <= $span} {
         set value [expr {$low_tone * sin(2 * $pi * 10e6 * $t) + $high_tone * sin(2 * $pi * 11e6 * $t + 0.3)
             + $low_product * sin(2 * $pi * 9e6 * $t + 1.1) + $high_product * sin(2 * $pi * 12e6 * $t + 2.0)
             + 0.01}]
@@ -185,7 +185,7 @@ lassign [run_script $sweep [file join $cases gains_garbled.txt]] status output
 check "sweep script refuses a garbled table" {$status != 0}
 lassign [run_script $sweep [file join $cases no_such_file.txt]] status output
 check "sweep script refuses a missing table" {$status != 0}
-lassign [run_script [file join $root scripts im3_figures.tcl] [file join $cases no_such_file.txt]] status output
+set status [catch {exec tclsh [file join $root scripts im3_figures.tcl] 2e-6 [file join $cases no_such_file.txt] 2>@1} output]
 check "two-tone script refuses a missing record" {$status != 0}
 
 # Run the two-tone script on records at and off the 50 mV level
@@ -203,11 +203,11 @@ proc printed {output name} {
     }
     return $value
 }
-proc run_im3 {path} {
+proc run_im3 {path {window 2e-6}} {
     global root
     set errors [file tempfile error_path im3_errors.txt]
     close $errors
-    set status [catch {exec tclsh [file join $root scripts im3_figures.tcl] $path 2> $error_path} output]
+    set status [catch {exec tclsh [file join $root scripts im3_figures.tcl] $window $path 2> $error_path} output]
     set handle [open $error_path]
     set message [read $handle]
     close $handle
@@ -245,11 +245,37 @@ lassign [run_im3 $record] status output message
 file delete $record
 check "two-tone script refuses a garbled record" {$status != 0 && ![regexp {im3_dbc} $output]}
 
+# The window is the record's last part: products at -20 dBc until 1.9 us, then at -40 dBc
+set loud [expr {0.05 * pow(10, -20 / 20.0)}]
+set rows [lmap row [two_tone_record $minus40 $minus50 0.05 0.05 4e-6] {
+    lassign $row t value
+    if {$t < 1.9e-6} {
+        set value [expr {$value + ($loud - $minus40) * sin(2 * acos(-1.0) * 9e6 * $t + 1.1)}]
+    }
+    list $t $value
+}]
+set record [write_record $rows]
+lassign [run_im3 $record 2e-6] status output message
+check "a 2 us window reads the last part's -40 dBc" {$status == 0 && [near [printed $output im3_dbc] -40.0 0.1]}
+lassign [run_im3 $record 3e-6] status output message
+check "a 3 us window reaches the louder start" {$status == 0 && [printed $output im3_dbc] > -36.0}
+lassign [run_im3 $record 1e-6] status output message
+check "two-tone script refuses a 1 us window, which cannot part tones 1 MHz apart" {$status != 0
+    && ![regexp {im3_dbc} $output] && [regexp {cannot part} $message]}
+lassign [run_im3 $record 2.5e-6] status output message
+check "two-tone script refuses a 2.5 us window, which holds no whole number of tone spacings" {$status != 0
+    && ![regexp {im3_dbc} $output] && [regexp {cannot part} $message]}
+lassign [run_im3 $record 2u] status output message
+check "two-tone script refuses a garbled window" {$status != 0 && ![regexp {im3_dbc} $output]}
+set status [catch {exec tclsh [file join $root scripts im3_figures.tcl] 2>@1} output]
+check "two-tone script refuses a missing window" {$status != 0}
+file delete $record
+
 # Run the two-tone script on block records named by node
-proc run_split {folder nodes} {
+proc run_split {folder nodes {window 2e-6}} {
     global root env
     set env(SIGNOFF_DIR) $folder
-    set status [catch {exec tclsh [file join $root scripts im3_figures.tcl] -split {*}$nodes 2>@1} output]
+    set status [catch {exec tclsh [file join $root scripts im3_figures.tcl] -split $window {*}$nodes 2>@1} output]
     unset env(SIGNOFF_DIR)
     return [list $status $output]
 }
@@ -277,6 +303,10 @@ lassign [run_split $folder {cell_in missing_out}] status output
 check "split script refuses a missing record" {$status != 0}
 lassign [run_split $folder {}] status output
 check "split script refuses an empty node list" {$status != 0}
+lassign [run_split $folder {cell_in cell_out} 1e-6] status output
+check "split script refuses a 1 us window" {$status != 0}
+lassign [run_split $folder {cell_in cell_out} x] status output
+check "split script refuses a garbled window" {$status != 0}
 file delete -force $folder
 
 set settle [file join $root scripts settle_figures.tcl]

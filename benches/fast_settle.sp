@@ -12,6 +12,9 @@ rpd pd_drive pd 1k
 vsettle settle_drive 0 pwl(0 0 {switch} 0 {switch+1n} {vdd} {release} {vdd} {release+1n} 0)
 rsettle settle_drive settle 1k
 
+* record only the output that the release script reads
+.save v(outp) v(outn)
+
 .control
 set wr_singlescale
 shell rm -f settle_*.txt
@@ -32,12 +35,14 @@ foreach change 0 1
       alterparam release = 5.25u
     end
     reset
-    tran 20n 14u 0 20n
+
+    * Cap the step at 50 ns, 20 points a tone period. A 100 ns cap moved settle_us by 0.19 us.
+    tran 20n 14u 0 50n
     let output = v(outp) - v(outn)
-    let control_n = v(xdut.vcn)
-    wrdata settle_{$change}_{$phase}.txt output control_n
+    wrdata settle_{$change}_{$phase}.txt output
     destroy all
   end
 end
+
 .endc
 .end

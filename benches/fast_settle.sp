@@ -17,7 +17,7 @@ rsettle settle_drive settle 1k
 
 .control
 set wr_singlescale
-shell rm -f settle_*.txt
+shell rm -f settle_*.txt offset_*.txt
 
 * Release on a rising zero crossing of the input tone (phase 0, 5 us) and on its peak (phase 1, 5.25 us)
 foreach change 0 1
@@ -44,5 +44,22 @@ foreach change 0 1
   end
 end
 
+* Repeat both changes without the tone, released at the zero-crossing time, for the offset steps alone
+alterparam tone_a = 0
+alterparam release = 5u
+foreach change 0 1
+  if $change = 0
+    alterparam code_from = 0
+    alterparam code_to = 15
+  else
+    alterparam code_from = 7
+    alterparam code_to = 8
+  end
+  reset
+  tran 20n 14u 0 50n
+  let output = v(outp) - v(outn)
+  wrdata offset_{$change}.txt output
+  destroy all
+end
 .endc
 .end

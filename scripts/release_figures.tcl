@@ -3,14 +3,25 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 # Each record holds time and differential output, and its name ends in _0 (released on a zero crossing
-# of the input tone) or _1 (released on its peak)
-set usage "usage: tclsh scripts/release_figures.tcl NAME PERIOD TOLERANCE ZERO_RELEASE PEAK_RELEASE RECORD ?RECORD ...?"
+# of the input tone) or _1 (released on its peak). Records after -offset carry no tone and are released
+# at the zero-crossing time.
+set usage "usage: tclsh scripts/release_figures.tcl NAME PERIOD TOLERANCE ZERO_RELEASE PEAK_RELEASE RECORD ?RECORD ...? ?-offset RECORD ...?"
 if {[llength $argv] < 6} {
     puts stderr $usage
     exit 2
 }
 lassign $argv name period tolerance zero_release peak_release
 set records [lrange $argv 5 end]
+set offsets {}
+set marker [lsearch -exact $records -offset]
+if {$marker >= 0} {
+    set offsets [lrange $records [expr {$marker + 1}] end]
+    set records [lrange $records 0 [expr {$marker - 1}]]
+    if {![llength $offsets] || ![llength $records]} {
+        puts stderr "release_figures: -offset needs records on both sides\n$usage"
+        exit 2
+    }
+}
 foreach value [list $period $tolerance $zero_release $peak_release] {
     if {![measure::is_number $value] || $value <= 0} {
         puts stderr "release_figures: '$value' is not a positive number\n$usage"
@@ -18,9 +29,11 @@ foreach value [list $period $tolerance $zero_release $peak_release] {
     }
 }
 if {[info exists env(SIGNOFF_DIR)]} {
-    set records [lmap record $records {
-        expr {[file pathtype $record] eq "relative" ? [file join $env(SIGNOFF_DIR) $record] : $record}
-    }]
+    foreach list {records offsets} {
+        set $list [lmap record [set $list] {
+            expr {[file pathtype $record] eq "relative" ? [file join $env(SIGNOFF_DIR) $record] : $record}
+        }]
+    }
 }
 
 if {[catch {
@@ -54,9 +67,27 @@ if {[catch {
     if {![llength $zero] || ![llength $peak]} {
         error "the records need both a zero-crossing and a peak release"
     }
+
+    # Level of the tone-free records from the zero-crossing release on
+    set offset {}
+    foreach record $offsets {
+        set times {}
+        set output {}
+        foreach row [measure::read_rows $record 2] {
+            lappend times [lindex $row 0]
+            lappend output [lindex $row 1]
+        }
+        set settle [expr {1e6 * [dict get [measure::settle $times $output $zero_release $period $tolerance] settle]}]
+        puts [format "%s: no tone, level settles in %.3f us" [file tail $record] $settle]
+        lappend offset $settle
+    }
+
     puts [format "%s_us = %.3f" $name [tcl::mathfunc::max {*}$zero]]
     puts [format "%s_peak_us = %.3f" $name [tcl::mathfunc::max {*}$peak]]
     puts [format "capture_mv = %.3f" [tcl::mathfunc::max {*}$capture]]
+    if {[llength $offset]} {
+        puts [format "offset_us = %.3f" [tcl::mathfunc::max {*}$offset]]
+    }
 } message]} {
     puts stderr "release_figures: $message"
     exit 1

@@ -101,6 +101,52 @@ check "release script refuses a garbled record" {$status != 0}
 set status [catch {exec tclsh [file join $root scripts release_figures.tcl] settle x 0.005 5e-6 5.25e-6 $fast $peak 2>@1} output]
 check "release script refuses a garbled period" {$status != 0}
 
+# Tone-free records: a level that steps at the release and decays with tau to a final offset
+proc level_record {path release amplitude tau final} {
+    set times {}; set values {}
+    for {set k 0} {$k * 5e-9 <= 14e-6} {incr k} {
+        set t [expr {$k * 5e-9}]
+        set value $final
+        if {$t >= $release} {
+            set value [expr {$value + $amplitude * exp(-($t - $release) / $tau)}]
+        }
+        lappend times $t
+        lappend values $value
+    }
+    return [write_columns $path $times $values]
+}
+
+# One-period average of the decay falls to 5 mV at tau ln(amplitude tau (e^(1 us / tau) - 1) / (1 us 5 mV))
+proc offset_expected {amplitude tau} {
+    return [expr {1e6 * $tau * log($amplitude * $tau * (exp(1e-6 / $tau) - 1.0) / (1e-6 * 0.005))}]
+}
+set quick [level_record [file join $scratch quick_offset.txt] 5e-6 0.1 0.4e-6 0.02]
+set slow [level_record [file join $scratch slow_offset.txt] 5e-6 0.1 0.8e-6 -0.01]
+lassign [run_release $fast $peak -offset $quick] status output
+set offset [printed $output offset_us]
+check "release script runs with a tone-free record" {$status == 0}
+check "a 0.4 us decay from 100 mV onto 20 mV settles to 5 mV in 1.80 us" {abs($offset - [offset_expected 0.1 0.4e-6]) < 0.02}
+check "the tone-free record leaves the toned figures as they were" {[printed $output settle_us] == $fast_settle
+    && [printed $output settle_peak_us] == $peak_settle && [printed $output capture_mv] == $step}
+lassign [run_release $fast $peak -offset $slow] status output
+check "a 0.8 us decay onto -10 mV settles to 5 mV in 2.95 us" {$status == 0
+    && abs([printed $output offset_us] - [offset_expected 0.1 0.8e-6]) < 0.02}
+lassign [run_release $fast $peak -offset $quick $slow] status output
+lassign [run_release $fast $peak -offset $slow $quick] status_reversed reversed
+check "the slower tone-free record is the worst in either order" {$status == 0 && $status_reversed == 0
+    && [printed $output offset_us] == [printed $reversed offset_us]
+    && abs([printed $output offset_us] - [offset_expected 0.1 0.8e-6]) < 0.02}
+lassign [run_release $fast $peak] status output
+check "no tone-free record gives no offset figure" {$status == 0 && ![regexp -line {^offset_us} $output]}
+
+# Bad tone-free input must fail
+lassign [run_release $fast $peak -offset [file join $scratch missing_offset.txt]] status output
+check "release script refuses a missing tone-free record" {$status != 0 && ![regexp -line {^offset_us} $output]}
+lassign [run_release $fast $peak -offset $quick [file join $scratch garbled_1.txt]] status output
+check "release script refuses a garbled tone-free record" {$status != 0 && ![regexp -line {^offset_us} $output]}
+lassign [run_release $fast $peak -offset] status output
+check "release script refuses -offset without records" {$status != 0}
+
 # Wake-up: the level decays from 100 mV with tau_level, the tone swing grows to 50 mV with tau_gain
 proc wake_record {path tau_level tau_gain} {
     set pi [expr {acos(-1.0)}]

@@ -36,8 +36,8 @@ foreach change 0 1
     end
     reset
 
-    * Cap the step at 50 ns, 20 points a tone period. A 100 ns cap moved settle_us by 0.19 us.
-    tran 20n 14u 0 50n
+    * Cap the step at 62.5 ns, 16 points a tone period. A 100 ns cap moved settle_us by 0.19 us.
+    tran 20n 14u 0 62.5n
     let output = v(outp) - v(outn)
     wrdata settle_{$change}_{$phase}.txt output
     destroy all
@@ -56,7 +56,9 @@ foreach change 0 1
     alterparam code_to = 8
   end
   reset
-  tran 20n 14u 0 50n
+
+  * With no tone to resolve, the step may grow to 200 ns
+  tran 20n 14u 0 200n
   let output = v(outp) - v(outn)
   wrdata offset_{$change}.txt output
   destroy all

@@ -37,7 +37,9 @@ foreach common 0 1
         alterparam release = 5.25u
       end
       reset
-      tran 20n 52u 0 100n
+
+      * Cap the step at 62.5 ns, 16 points a tone period. A 100 ns cap moved far_us by 0.11 us.
+      tran 20n 52u 0 62.5n
       let output = v(outp) - v(outn)
       wrdata far_{$common}_{$change}_{$phase}.txt output
       destroy all

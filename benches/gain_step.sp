@@ -32,9 +32,9 @@ foreach common 0 1
     end
     reset
 
-    * Cap the step at 50 ns, 20 points a tone period. Against a 20 ns cap this moved the settling
-    * figures by 0.06 us at most, at tt and in two slow_cold samples.
-    tran 20n 62u 0 50n
+    * Cap the step at 62.5 ns, 16 points a tone period. Against a 20 ns cap this moved the settling
+    * figures by 0.10 us at most, at tt and in the first six slow_cold samples.
+    tran 20n 62u 0 62.5n
     let output = v(outp) - v(outn)
     let bias_n = v(xdut.vbn)
     let control_n = v(xdut.vcn)

@@ -81,8 +81,9 @@ set worst = 0
 set ramps = ( 1e-6 100e-6 1e-6 )
 set wakes = ( 0 0 1 )
 
-* The slow ramp rises by 3.6 mV in 200 ns, slowly enough for the bias to follow, so it takes 200 ns steps
-set steps = ( 50n 200n 10n )
+* The slow ramp rises by 3.6 mV in 200 ns, slowly enough for the bias to follow, so it takes 200 ns
+* steps. The pd case takes 20 ns, which moved its settling by 0.02 us at most against 10 ns.
+set steps = ( 50n 200n 20n )
 
 * Run the fast and the slow ramp, then pd falling with the supply up
 foreach case 1 2 3

@@ -28,6 +28,9 @@ rn7 n7 0 1k
 * gate loads fb with no DC current, so -v(t)/v(fb) is the loop gain.
 iprobe xdac.t xdac.fb dc 0 ac 1
 
+* record only what the control section reads
+.save v(xdac.t) v(xdac.fb) v(xdac.vg) v(vref) v(vdd)
+
 .control
 * Show the loop regulating
 op

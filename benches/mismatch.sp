@@ -9,6 +9,9 @@ Cerastep mismatch sample at the 3 dB step
 
 .param code=0 word=7 vcm_in={vdd-0.8} tone_a=0 tone_f1=10meg tone_f2=11meg
 
+* record only the outputs
+.save v(outp) v(outn)
+
 .control
 shell rm -f gains.txt
 let supply = @vsupply[dc]

@@ -20,6 +20,9 @@ rload_n outn 0 10k
 $GROUND_WIRE
 iwire 0 wire 1m
 
+* record only what the control section reads
+.save v(outp) v(outn) v(bufp) v(bufn) v(wire) v(xbias.vpc) v(xdac.vg) i(vground)
+
 .control
 shell rm -f model_buffer.txt
 

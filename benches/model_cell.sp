@@ -22,6 +22,9 @@ xlast vdd cells_ground vdd c3p c3n c4p c4n vcn vbn en pga_cell
 * differential test load on the cell under test, open until its output resistance is measured
 rtest c2p c2n 1e12
 
+* record only what the control section reads
+.save v(c1p) v(c1n) v(c2p) v(c2n) i(vground)
+
 .control
 shell rm -f model_cell.txt
 

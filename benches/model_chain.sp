@@ -13,6 +13,9 @@ Cerastep model comparison: whole circuit at 1 MHz, every code at both step ends
 * point at tt falls back to a transient operating point that costs three minutes.
 .nodeset v(xdut.xbias.vpc)=$BIAS_CASCODE_V v(xdut.xdac.vg)=$DAC_PASS_V
 
+* record only the inputs and outputs
+.save v(outp) v(outn) v(inp) v(inn)
+
 .control
 shell rm -f transistor_gains.txt
 let supply = @vsupply[dc]

@@ -47,6 +47,9 @@ rload_p outp 0 10k
 cload_n outn 0 2p
 rload_n outn 0 10k
 
+* record only what the control section reads
+.save v(in4p) v(in4n) v(k4p) v(k4n) v(in2p) v(in2n) v(k2p) v(k2n) v(in1p) v(in1n) v(k1p) v(k1n) v(inop) v(inon) v(bufp) v(bufn) i(vsense4) i(vsense2) i(vsense1) i(vsenseo)
+
 .control
 shell rm -f model_couple.txt
 

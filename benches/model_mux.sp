@@ -19,6 +19,9 @@ rsource_b_n source_n bn 50
 xmux vdd 0 ap an bp bn yp yn sel sel_n pga_mux
 rtest yp yn 1e12
 
+* record only what the control section reads
+.save v(ap) v(an) v(bp) v(bn) v(yp) v(yn)
+
 .control
 shell rm -f model_mux.txt
 let supply = @vsupply[dc]

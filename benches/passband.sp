@@ -5,6 +5,9 @@ Cerastep passband at maximum gain
 .options klu
 .param code=15 word=7 vcm_in={vdd-0.8} tone_a=0 tone_f1=10meg tone_f2=11meg
 
+* record only the outputs
+.save v(outp) v(outn)
+
 .control
 ac dec 40 1k 1g
 let gain = vdb(outp, outn)

@@ -30,6 +30,9 @@ rn4 n4 vdd 1k
 rn5 n5 vdd 1k
 rn6 n6 vdd 1k
 
+* record only the supply and vcn
+.save v(vdd) v(vcn)
+
 .control
 set worst = 0
 

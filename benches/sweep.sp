@@ -9,6 +9,9 @@ Cerastep gain sweep over codes and step words
 
 .param code=0 word=0 vcm_in={vdd-0.8} tone_a=0 tone_f1=10meg tone_f2=11meg
 
+* record only the outputs and the first tail, which the control section reads
+.save v(outp) v(outn) v(xdut.xs8a.xcell1.sink) v(xdut.vss_cells)
+
 .control
 shell rm -f gains.txt
 let supply = @vsupply[dc]

@@ -161,9 +161,10 @@ below was fixed at its cause, with no limit eased.
        budget had summed -37.6 dBc. The followers' body effect (gain 0.84) made the cells swing
        19% more than the output.
      - serious
-     - The bench levels each tone by its measured output in three passes and refuses a figure
-       when a tone ends more than 1% from 50 mV. The followers sit in their own p-well on deep
-       n-well with the body on the source (gain 0.96), at twice the width with 200 uA sinks.
+     - The bench levels each tone by its measured output, in one levelling pass ahead of the
+       measured pass, and refuses a figure when a tone ends more than 1% from 50 mV. The
+       followers sit in their own p-well on deep n-well with the body on the source (gain
+       0.96), at twice the width with 200 uA sinks.
        The cell tail grew from 16 to 18 vbn units (180 uA at tt), and M4 and M5 are 1% wider
        to hold the 2 dB end. Three recorded attempts are kept with their figures.
      - two_tone at every corner (row im3), which prints the tone it reached (tone_mv)
@@ -189,7 +190,17 @@ below was fixed at its cause, with no limit eased.
        gmin and source stepping after the word change and fell back to ngspice's transient
        operating point. The modes work gave the two loop nodes a node set a fixed drop below
        vdd, with which every point converged, and moved the transient benches to the default
-       solver (failures/transient-fallback-op.md).
+       solver (failures/transient-fallback-op.md). A later pass cut the benches' CPU time by
+       about half with the same rows, corners and samples. Every whole-circuit and model block
+       operating point goes straight to gmin stepping (``.options noopiter``), because the plain
+       Newton attempt failed at nearly every point and cost about a fifth of the iterations.
+       Code 15's offset and headroom come from the operating point that ``ac`` keeps
+       (``keepopinfo``). Every bench but noise saves only the vectors that its scripts read. The
+       settling benches cap their steps at 50 or 62.5 ns in place of 20 ns, and two_tone levels
+       its tones in one 2 ns pass and measures at 1 ns over 2.25 us, where it took three passes
+       of 3 us at 0.5 ns. The failure notes "Release figures under a coarse time step" and
+       "Two-tone figures from a window shorter than 2 us" give the figures that bound these
+       choices.
      - .ci/run on a clean clone, whose time is recorded with each landing
    * - 16
      - A gain change from 0 to 15 kicks vcn by about 110 mV for 2 us and vbn by about 10 %, and the

@@ -1,6 +1,6 @@
 # IM3 attempts
 
-The IM3 row asks for -30 dBc or less with two tones of 50 mV peak each at the differential output, at code 15 and step word 7. The project holds itself to -33 dBc at every corner. The two_tone bench levels each tone by its measured output in three passes and refuses a figure when a tone ends more than 1% from 50 mV, so every figure below is at 50 mV per tone within 0.1 mV.
+The IM3 row asks for -30 dBc or less with two tones of 50 mV peak each at the differential output, at code 15 and step word 7. The project holds itself to -33 dBc at every corner. When these figures were taken, the two_tone bench levelled each tone by its measured output in three passes. It refuses a figure when a tone ends more than 1% from 50 mV, so every figure below is at 50 mV per tone within 0.1 mV.
 
 All figures come from the schematic netlists, through `signoff sim CONFIG two_tone --schematic --samples 0 --corner C`. Attempts 1 and 2 ran before the coupling wire estimates of pga_couple1 and pga_couple2 were added. The starting point and attempt 3 ran on the present tree. That change moved the slow_cold figure by 0.04 dB.
 

@@ -12,9 +12,12 @@ rpd pd_drive pd 1k
 vsettle settle_drive 0 pwl(0 0 {switch} 0 {switch+1n} {vdd} {release} {vdd} {release+1n} 0)
 rsettle settle_drive settle 1k
 
+* record only the output that the release script reads
+.save v(outp) v(outn)
+
 .control
 set wr_singlescale
-shell rm -f settle_*.txt
+shell rm -f settle_*.txt offset_*.txt
 
 * Release on a rising zero crossing of the input tone (phase 0, 5 us) and on its peak (phase 1, 5.25 us)
 foreach change 0 1
@@ -32,12 +35,33 @@ foreach change 0 1
       alterparam release = 5.25u
     end
     reset
-    tran 20n 14u 0 20n
+
+    * Cap the step at 62.5 ns, 16 points a tone period. A 100 ns cap moved settle_us by 0.19 us.
+    tran 20n 14u 0 62.5n
     let output = v(outp) - v(outn)
-    let control_n = v(xdut.vcn)
-    wrdata settle_{$change}_{$phase}.txt output control_n
+    wrdata settle_{$change}_{$phase}.txt output
     destroy all
   end
+end
+
+* Repeat both changes without the tone, released at the zero-crossing time, for the offset steps alone
+alterparam tone_a = 0
+alterparam release = 5u
+foreach change 0 1
+  if $change = 0
+    alterparam code_from = 0
+    alterparam code_to = 15
+  else
+    alterparam code_from = 7
+    alterparam code_to = 8
+  end
+  reset
+
+  * With no tone to resolve, the step may grow to 200 ns
+  tran 20n 14u 0 200n
+  let output = v(outp) - v(outn)
+  wrdata offset_{$change}.txt output
+  destroy all
 end
 .endc
 .end

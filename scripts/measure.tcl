@@ -457,3 +457,21 @@ proc measure::envelope_settle {times values switch period tolerance} {
     }
     return [dict create settle [expr {$outside - $switch}] final $final]
 }
+
+# Time after a release that a one-period trailing average of a tone of this amplitude, starting on its
+# rising zero crossing, stays beyond the tolerance with a perfect circuit; zero if it never leaves it
+proc measure::window_bound {amplitude period tolerance} {
+    foreach value [list $amplitude $period $tolerance] {
+        if {![is_number $value] || $value <= 0} {
+            error "'$value' is not a positive number"
+        }
+    }
+
+    # The average is A (1 - cos 2 pi t / T) / 2 pi, beyond the band while the cosine is below this
+    set pi [expr {acos(-1.0)}]
+    set limit [expr {1.0 - 2.0 * $pi * $tolerance / $amplitude}]
+    if {$limit <= -1.0} {
+        return 0.0
+    }
+    return [expr {$period * (1.0 - acos($limit) / (2.0 * $pi))}]
+}

@@ -40,6 +40,8 @@ if {[catch {
     set zero {}
     set peak {}
     set capture {}
+    set tones {}
+    set windows {}
     foreach record $records {
         if {![regexp {_([01])\.txt$} $record -> phase]} {
             error "$record does not say its release phase (_0.txt or _1.txt)"
@@ -62,6 +64,13 @@ if {[catch {
             lappend capture $step
         } else {
             lappend zero $settle
+
+            # Tone over the last three periods, and how long the window alone stays outside the band
+            set span [expr {3.0 * $period}]
+            set tone [measure::tone_fit $times $output [expr {[lindex $times end] - $span}] $span \
+                [expr {1.0 / $period}] 300]
+            lappend tones $tone
+            lappend windows [measure::window_bound $tone $period $tolerance]
         }
     }
     if {![llength $zero] || ![llength $peak]} {
@@ -85,6 +94,8 @@ if {[catch {
     puts [format "%s_us = %.3f" $name [tcl::mathfunc::max {*}$zero]]
     puts [format "%s_peak_us = %.3f" $name [tcl::mathfunc::max {*}$peak]]
     puts [format "capture_mv = %.3f" [tcl::mathfunc::max {*}$capture]]
+    puts [format "tone_mv = %.3f" [expr {1e3 * [tcl::mathfunc::max {*}$tones]}]]
+    puts [format "window_us = %.3f" [expr {1e6 * [tcl::mathfunc::max {*}$windows]}]]
     if {[llength $offset]} {
         puts [format "offset_us = %.3f" [tcl::mathfunc::max {*}$offset]]
     }

@@ -85,6 +85,26 @@ lassign [run_release $bigger $peak $slower $fast] status reversed
 check "the slower zero-crossing record is the worst in either order" {$both > $fast_settle + 0.2 && $both == [printed $reversed settle_us]}
 check "the larger capture is the worst in either order" {abs($step_both - 2 * $step) < 1.0 && $step_both == [printed $reversed capture_mv]}
 
+# Window bound: a tone starting on its zero crossing, averaged over the period that ends at t
+check "a 50 mV tone keeps the window beyond 5 mV until 0.811 periods" {abs([measure::window_bound 0.05 1e-6 0.005] - 0.8106e-6) < 1e-9}
+check "a 100 mV tone keeps it until 0.870 periods" {abs([measure::window_bound 0.1 1e-6 0.005] - 0.8701e-6) < 1e-9}
+check "the bound scales with the period" {abs([measure::window_bound 0.05 2e-6 0.005] - 1.6212e-6) < 2e-9}
+check "a 10 mV tone never leaves a 5 mV band" {[measure::window_bound 0.01 1e-6 0.005] == 0.0}
+check "a negative amplitude fails" {[catch {measure::window_bound -0.05 1e-6 0.005}]}
+check "a garbled tolerance fails" {[catch {measure::window_bound 0.05 1e-6 five}]}
+
+# The release script reads the largest zero-release tone and its window bound, in either order
+lassign [release_record 5e-6 0.1 0.2e-6] times values
+set louder [write_columns [file join $scratch louder_0.txt] $times [lmap value $values {expr {2.0 * $value}}]]
+lassign [run_release $fast $peak] status output
+check "a 20 mV tone reads 20 mV" {abs([printed $output tone_mv] - 20.0) < 0.05}
+check "a 20 mV tone leaves the band 0.653 us after the release" {abs([printed $output window_us] - 0.653) < 0.002}
+lassign [run_release $fast $louder $peak] status output
+lassign [run_release $louder $fast $peak] status reversed
+check "the louder record's 40 mV is taken first or last" {abs([printed $output tone_mv] - 40.0) < 0.1
+    && [printed $output tone_mv] == [printed $reversed tone_mv]}
+check "a 40 mV tone leaves the band 0.784 us after the release" {abs([printed $output window_us] - 0.784) < 0.002}
+
 # Bad input must fail
 lassign [run_release $fast] status output
 check "release script refuses records without a peak release" {$status != 0}

@@ -225,6 +225,30 @@ proc band_edges {response} {
     return $edges
 }
 
+# Level step that a tone restarted at the release leaves, A times the couplings' corners in the path over f
+proc tone_step_line {label period} {
+    global corners parameters
+    set line [list $label "" ""]
+    set places [row_places fast_settle_corners]
+    foreach corner $corners {
+        if {$corner ni $places || ![info exists parameters] || ![dict exists $parameters $corner]} {
+            lappend line "-"
+            continue
+        }
+        set tone [sheet::figure [file join [bench_folder fast_settle $corner] post.log] tone_mv]
+        set sum 0.0
+        foreach {key count} {couple4_corner_hz 3 couple2_corner_hz 1 couple1_corner_hz 1 out_couple_corner_hz 1} {
+            if {![dict exists $parameters $corner $key]} {
+                error "the model parameters of $corner have no $key"
+            }
+            set sum [expr {$sum + $count * [dict get $parameters $corner $key]}]
+        }
+        lappend line [number [expr {$tone * $sum * $period}] 2]
+    }
+    lappend line ""
+    return $line
+}
+
 proc corner_header {} {
     global corners
     return [list Figure Row Limit {*}$corners Status]
@@ -384,7 +408,8 @@ if {[catch {
     # Power-down and fast-settling benches, or their pending rows
     set pd_built [bench_built pd_current {pd_current_typical pd_current_corners}]
     set wake_built [bench_built wake_up {wake_up}]
-    set fast_built [bench_built fast_settle {fast_settle fast_settle_corners}]
+    set fast_built [bench_built fast_settle {fast_settle fast_settle_corners fast_settle_offset \
+        fast_settle_offset_corners}]
     set far_built [bench_built fast_settle_far {fast_settle_far fast_settle_far_peak}]
     if {$wake_built && (![regexp {wake_figures\.tcl\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $config_text \
             -> - - wake_tolerance wake_gain_db] || ![sheet::is_number $wake_tolerance]
@@ -392,14 +417,15 @@ if {[catch {
         error "[dict get $options -config] gives wake_up no figure script with its pd fall, period and tolerances"
     }
     set captures {}
+    set fast_period 0
     if {$fast_built} {
-        if {![regexp {release_figures\.tcl\s+settle\s+(\S+)\s+(\S+)} $config_text -> - fast_tolerance]
-                || ![sheet::is_number $fast_tolerance]} {
+        if {![regexp {release_figures\.tcl\s+settle\s+(\S+)\s+(\S+)} $config_text -> fast_period fast_tolerance]
+                || ![sheet::is_number $fast_period] || ![sheet::is_number $fast_tolerance]} {
             error "[dict get $options -config] gives fast_settle no release script with its period and tolerance"
         }
         foreach where [row_places fast_settle] {
             dict for {name value} [sheet::figures [file join [bench_folder fast_settle $where] post.log] \
-                    {settle_us settle_peak_us capture_mv}] {
+                    {settle_us settle_peak_us capture_mv offset_us}] {
                 dict lappend sample_figures fast_settle.$name $value
             }
             dict lappend sample_figures fast_settle.samples $where
@@ -792,8 +818,20 @@ if {[catch {
             common mode at vcm, and releases settle 3 us later, once on a rising zero crossing of the 1 MHz\
             tone and once on its peak. The output level has settled when its one-period average stays\
             within [format %.3g [expr {1e3 * $fast_tolerance}]] mV of its final value, timed from the\
-            release, and the table gives the slower of the two changes. At slow_cold it runs with\
+            release, and the table gives the slower of the two changes. The same two changes are run\
+            again with the tone removed, which leaves only the offset steps that the settle pair clears\
+            (rows fast_settle_offset and fast_settle_offset_corners). At slow_cold it runs with\
             mismatch only, so its slow_cold figures are in the second table."
+        lappend text "Two parts of the figure with the tone do not depend on the settle pair. First, the\
+            shunts hold the tone off the output, so it starts afresh at the release, and a one-period\
+            average that trails the release holds only the part of the first period already run. A tone\
+            of amplitude A that starts on its rising zero crossing averages A (1 - cos 2 pi f t) / 2 pi\
+            there, so even a perfect circuit stays outside the band for the time that the table gives\
+            for the trailing window. Second, each coupling is a high-pass of corner fc, and a tone that\
+            starts on its zero crossing leaves a level step of A fc / f behind it, which decays with the\
+            coupling's time constant. The six couplings in the path add up to A times the sum of their\
+            corners over f at the output, with the corners from the model bench's block runs. The step is\
+            of the opposite sign to the window's term, so the two partly cancel in the first period."
     }
     if {$far_built} {
         lappend text "The fast_settle_far bench repeats this with the input common mode at 0.3 V and at\
@@ -826,6 +864,11 @@ if {[catch {
         [row_log_line "fast settling, release on the peak (us)" fast_settle post.log settle_peak_us 3 \
             fast_settle_corners] \
         [row_log_line "capture at a peak release (mV)" fast_settle post.log capture_mv 2 fast_settle_corners] \
+        [row_line "fast settling, tone removed (us)" {fast_settle_offset_corners} 3] \
+        [row_log_line "tone at the output (mV)" fast_settle post.log tone_mv 1 fast_settle_corners] \
+        [row_log_line "trailing window alone, perfect circuit (us)" fast_settle post.log window_us 2 \
+            fast_settle_corners] \
+        [tone_step_line "tone's own step at the release (mV)" $fast_period] \
         [row_line "far common modes, release on a zero crossing (us)" {fast_settle_far} 2] \
         [row_line "far common modes, release on the peak (us)" {fast_settle_far_peak} 2] \
         [row_log_line "far common modes, capture at a peak release (mV)" fast_settle_far post.log capture_mv 2 \
@@ -840,6 +883,7 @@ if {[catch {
                 "fast settling, release on a zero crossing (us)" fast_settle.settle_us fast_settle 3
                 "fast settling, release on the peak (us)" fast_settle.settle_peak_us {} 3
                 "capture at a peak release (mV)" fast_settle.capture_mv {} 2
+                "fast settling, tone removed (us)" fast_settle.offset_us fast_settle_offset 3
             }]] ""
     } elseif {$fast_built} {
         lappend doc "The fast_settle bench ran no mismatch samples in this run\

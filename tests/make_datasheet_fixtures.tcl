@@ -55,6 +55,9 @@ wake_up tt 12.34 us
 fast_settle {slow_cold sample 1} 1.1 us
 fast_settle {slow_cold sample 2} 1.4 us
 fast_settle_corners tt 1.234 us
+fast_settle_offset {slow_cold sample 1} 0.31 us
+fast_settle_offset {slow_cold sample 2} 0.52 us
+fast_settle_offset_corners tt 0.123 us
 fast_settle_far tt 2.5 us
 fast_settle_far_peak tt 16.5 us
 }
@@ -148,19 +151,24 @@ put $run/spec/fast_settle_far/tt/far_0_0_0.txt [tone_record 100 300 0.010]
 # Power-down and fast-settling benches
 put $run/spec/pd_current/tt/run.log "pd_current_ua = 0.0123\n"
 put $run/spec/wake_up/tt/post.log "level settles in 11.110 us, gain in 12.340 us, vbn in 0.850 us, vcn in 2.220 us, final swing 40.00 mV\nwake_us = 12.340\nwake_level_us = 11.110\nwake_gain_us = 12.340\nwake_vbn_us = 0.850\nwake_vcn_us = 2.220\n"
-proc release_log {name records zero peak capture} {
+proc release_log {name records zero peak capture {offset {}}} {
     set text ""
     foreach record $records {
         set phase [string index $record end]
         append text [format "%s.txt: released on the %s, level settles in %.3f us, step %.3f mV\n" $record \
             [expr {$phase ? "peak" : "zero crossing"}] [expr {$phase ? $peak : $zero}] [expr {$phase ? $capture : 0.5}]]
     }
-    return [format "%s%s_us = %.3f\n%s_peak_us = %.3f\ncapture_mv = %.3f\n" $text $name $zero $name $peak $capture]
+    append text [format "%s_us = %.3f\n%s_peak_us = %.3f\ncapture_mv = %.3f\n" $name $zero $name $peak $capture]
+    append text "tone_mv = 45.000\nwindow_us = 0.800\n"
+    if {$offset ne {}} {
+        append text [format "offset_us = %.3f\n" $offset]
+    }
+    return $text
 }
 set records {settle_0_0 settle_0_1 settle_1_0 settle_1_1}
-put $run/spec/fast_settle/tt/post.log [release_log settle $records 1.234 5.678 12.345]
-foreach s {1 2} zero {1.1 1.4} peak {6.0 7.0} capture {20.0 30.0} {
-    put $run/spec/fast_settle/slow_cold_sample_$s/post.log [release_log settle $records $zero $peak $capture]
+put $run/spec/fast_settle/tt/post.log [release_log settle $records 1.234 5.678 12.345 0.123]
+foreach s {1 2} zero {1.1 1.4} peak {6.0 7.0} capture {20.0 30.0} offset {0.31 0.52} {
+    put $run/spec/fast_settle/slow_cold_sample_$s/post.log [release_log settle $records $zero $peak $capture $offset]
 }
 set records {}
 foreach common {0 1} { foreach change {0 1} { foreach phase {0 1} { lappend records far_${common}_${change}_$phase } } }
@@ -171,6 +179,7 @@ set keys {}
 for {set w 0} {$w < 8} {incr w} { lappend keys cell_gain_db_$w [expr {2.0 + $w / 7.0}] }
 for {set w 0} {$w < 8} {incr w} { lappend keys cell_pole_hz_$w 3e8 }
 lappend keys mux_on_db -0.05 mux_off_db -0.02 buffer_db -0.5 buffer_pole_hz 4e8 out_cm_v 0.85
+lappend keys couple4_corner_hz 30e3 couple2_corner_hz 50e3 couple1_corner_hz 40e3 out_couple_corner_hz 20e3
 set text "# fixture parameters for the datasheet tests\ncorner tt\n"
 foreach {k v} $keys { append text "$k $v\n" }
 put $run/spec/model/tt/params.txt $text
@@ -199,7 +208,8 @@ set reach "cerastep:spec:fast_settle    $out_of_reach\ncerastep:spec:fast_settle
 put $root/datasheet_pending.txt $reach
 put $root/datasheet_pending_model.txt "cerastep:spec:model_agreement    the model bench is left out of this fixture\n$reach"
 set text ""
-foreach row {pd_current_typical pd_current_corners wake_up fast_settle fast_settle_corners fast_settle_far fast_settle_far_peak} {
+foreach row {pd_current_typical pd_current_corners wake_up fast_settle fast_settle_corners fast_settle_offset
+        fast_settle_offset_corners fast_settle_far fast_settle_far_peak} {
     append text "cerastep:spec:$row    the power-down and fast-settling benches are left out of this fixture\n"
 }
 put $root/datasheet_pending_modes.txt $text

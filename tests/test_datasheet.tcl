@@ -132,10 +132,18 @@ check "fast settling on the peak and its capture" {
 check "far common modes" {[cell [table_line $modes_text "far common modes, release on a zero crossing (us)"] 3] eq "2.50"
     && [cell [table_line $modes_text "far common modes, release on the peak (us)"] 3] eq "16.50"
     && [cell [table_line $modes_text "far common modes, capture at a peak release (mV)"] 3] eq "27.20"}
+check "tone-free settling, tone and window at tt" {
+    [cell [table_line $modes_text "fast settling, tone removed (us)"] 3] eq "0.123"
+    && [cell [table_line $modes_text "tone at the output (mV)"] 3] eq "45.0"
+    && [cell [table_line $modes_text "trailing window alone, perfect circuit (us)"] 3] eq "0.80"}
+check "tone step is 45 mV times 200 kHz over 1 MHz" {
+    [cell [table_line $modes_text "tone's own step at the release (mV)"] 3] eq "9.00"}
 set samples_text [string range $modes_text [string first "mismatch samples" $modes_text] end]
 set line [table_line $samples_text "fast settling, release on a zero crossing (us)"]
 check "fast_settle sample statistics" {[lmap column {1 2 3 4 5 6 7 9} {cell $line $column}]
     eq {fast_settle 2 1.250 0.212 1.100 1.400 fast_settle pending}}
+set line [table_line $samples_text "fast settling, tone removed (us)"]
+check "tone-free sample statistics" {[lmap column {2 5 6} {cell $line $column}] eq {2 0.310 0.520}}
 check "worst capture of the corners and samples" {[string match "*steps by up to 30.0 mV with the input common mode at vcm*" $text]
     && [string match "*and by up to 27.2 mV at the ends*" $text]}
 check "out-of-reach rows listed as open" {
@@ -269,8 +277,8 @@ check "missing model bench fails when not pending" {$code != 0 && [string match 
 
 # Power-down and fast-settling benches left out while their rows are pending
 set copy [copy_fixture no_modes]
-set modes_rows {pd_current_typical pd_current_corners wake_up fast_settle fast_settle_corners fast_settle_far
-    fast_settle_far_peak}
+set modes_rows {pd_current_typical pd_current_corners wake_up fast_settle fast_settle_corners fast_settle_offset
+    fast_settle_offset_corners fast_settle_far fast_settle_far_peak}
 foreach bench {pd_current wake_up fast_settle fast_settle_far} {
     file delete -force $copy/spec/$bench
 }

@@ -290,3 +290,53 @@ finding has a run of the modes work, and the last finding came from those runs.
      - vbuf rests at vdd in power-down, with its sink off, and a pfet in out_buffer opens the
        follower drains. The pd case settles in 4.68 us at slow_cold.
      - startup, case with pd falling (row bias_startup), and pd_current
+
+Findings of the review of the modes landing
+-------------------------------------------
+
+The power-down and fast-settling landing was read with its sign-off records and its CI times. Each
+finding below names the run that shows it. No limit, tone or window was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 20
+
+   * - 24
+     - A 1 MHz tone that restarts at a settle release leaves a level step of its output amplitude
+       times the sum of the six couplings' corners over 1 MHz, because each coupling is a
+       high-pass that sees a sine start on its zero crossing. At tt that is 45.7 mV times
+       224.6 kHz, 10.3 mV, whose first-period average reads 7.2 mV and falls within 5 mV 1.43 us
+       after the release.
+     - serious
+     - No circuit fix within the row's tone: the step needs a third less corner in the path,
+       which a fourth attempt tried (attempts/fast_settle.md). Row fast_settle_offset holds the
+       same gain changes without the tone to 1 us, and the datasheet gives the step at every
+       corner.
+     - fast_settle at every corner, records settle_0_0.txt of the sign-off run on 7f5297f
+       (rows fast_settle, fast_settle_corners, fast_settle_offset, fast_settle_offset_corners)
+   * - 25
+     - The settling figure is a one-period average that trails the release. A tone that starts
+       at the release averages A (1 - cos 2 pi f t) / 2 pi there, 14.5 mV half a period after
+       the release at tt, so even a perfect circuit reads 0.80 us against the 1 us row.
+     - serious
+     - The bound is printed with every run (window_us) and stated in the datasheet. The row,
+       its tone and its window stay as they are.
+     - fast_settle, figures tone_mv and window_us at every corner and sample
+   * - 26
+     - The stretch row step_error_stretch read 0.212 dB at slow_cold, code 7 to 8 at step word 0.
+       A node-by-node probe showed that at code 8 S8b's last cell drives three bypass muxes in a
+       chain, loaded by pga_couple2's and pga_couple1's resistors, and the muxes alone lose
+       0.191 dB more than at code 7.
+     - moderate
+     - Every pga_mux device is twice as wide, which halves the on-resistance, and the drawn
+       core grows by 5 um. The couplings keep the time constants that gain_step_settle needs
+       (failures/step-error-bypass-load.md, attempts/step_error.md).
+     - sweep at every corner (row step_error_stretch), pga_group4 sign-off for the drawn mux
+   * - 27
+     - CI's sign-off took 26 to 32 minutes on 8 cores, mostly in whole-circuit transients:
+       two_tone ran three passes of 3 us at a 0.5 ns step, and the settling benches ran at a
+       20 ns step.
+     - serious
+     - See finding 15 for the bench changes. The sign-off's CPU time CPU_FIGURES.
+     - ``signoff run`` of both configurations timed on the same machine before and after, and
+       .ci/run on a clean clone

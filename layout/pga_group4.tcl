@@ -15,7 +15,6 @@ namespace eval ::pga_group4 {
 variable bypass_width 0.8
 array set bypass_y {p 16.32 n 18.0}
 array set couple_drop_x {p 0.9 n 2.7}
-array set mux_pad_x {p 9.58 n 11.98}
 variable mux_pad_y 16.32
 
 proc snap {value} {
@@ -57,7 +56,7 @@ proc draw {} {
     variable bypass_width
     variable bypass_y
     variable couple_drop_x
-    variable mux_pad_x
+    upvar #0 ::pga_mux::bypass_pad_x mux_pad_x
     variable mux_pad_y
 
     load pga_group4 -silent

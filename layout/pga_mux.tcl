@@ -6,12 +6,12 @@ file mkdir $layout_dir
 namespace eval pga_mux {
     variable dir [file dirname [info script]]
 
-    # Device sizes, W in total over both fingers
-    variable n_w 12.0           ;# nfet_01v8_lvt, low Vt because a standard nMOS is off near 0.8 V at slow_cold
+    # Device sizes, W in total over all fingers
+    variable n_w 24.0           ;# nfet_01v8_lvt, low Vt because a standard nMOS is off near 0.8 V at slow_cold
     variable n_l 0.15
-    variable p_w 24.0           ;# pfet_01v8_lvt, Ron below 1 kOhm from 0.3 to 1.3 V at slow_cold
+    variable p_w 48.0           ;# pfet_01v8_lvt, with the nMOS 440 Ohm a side near vcm at slow_cold, for the bypass chains
     variable p_l 0.35
-    variable fingers 2
+    variable fingers 4
 
     # Columns and tracks
     variable spine_width 0.4
@@ -70,14 +70,10 @@ proc pga_mux::mos {cell instance cx cy orient channel gate_y outer_x center_x {a
     set gates [concat [rects $cell nmoslvt] [rects $cell pmoslvt]]
 
     # Bridge the gates in poly at the far end when the contacts alternate
-    # Short fingers get one contact each, at opposite ends, so the finger without a near contact is joined to its neighbour's far contact.
-    if {[llength $near] == 1} {
-        lassign [lindex $far 0] fx1 fy1 fx2 fy2
-        foreach g $gates {
-            lassign $g gx1 gy1 gx2 gy2
-            if {$gx2 < $fx1 || $gx1 > $fx2} { set other $g }
-        }
-        lassign $other gx1 gy1 gx2 gy2
+    # Short fingers get one contact each, at alternate ends, so every finger is joined at the far end to a neighbour with a near contact.
+    if {[llength $near] < [llength $gates]} {
+        lassign [bounds $far] fx1 fy1 fx2 fy2
+        lassign [bounds $gates] gx1 gy1 gx2 gy2
         set x1 [expr {min($fx1 - 0.08, $gx1)}]
         set x2 [expr {max($fx2 + 0.08, $gx2)}]
         if {$channel > 0} {
@@ -121,7 +117,11 @@ proc pga_mux::mos {cell instance cx cy orient channel gate_y outer_x center_x {a
     set offset [expr {0.4 * $half}]
     set y_outer [expr {$cy + $offset}]
     set y_center [expr {$cy - $offset}]
-    foreach {index y x} [list 0 $y_outer $outer_x 2 $y_outer $outer_x 1 $y_center $center_x] {
+    set taps {}
+    for {set index 0} {$index < [llength $stripes]} {incr index} {
+        if {$index % 2} { lappend taps $index $y_center $center_x } else { lappend taps $index $y_outer $outer_x }
+    }
+    foreach {index y x} $taps {
         set sx [expr {([lindex $stripes $index 0] + [lindex $stripes $index 2]) / 2}]
         paint_um metal1 [expr {$sx - 0.16}] [expr {$y - 0.25}] [expr {$sx + 0.16}] [expr {$y + 0.25}]
         via1 $sx $y
@@ -166,6 +166,10 @@ proc pga_mux::draw {} {
     set spine_b [expr {$col_b + $pitch}]
     set axis [expr {$spine_b + $axis_gap}]
     set width [grid [expr {2 * $axis}]]
+
+    # Landing points of the section's bypass lines, one on each b pad, 2.4 um apart
+    variable bypass_pad_x
+    array set bypass_pad_x [list p $spine_b n [expr {$spine_b + 2.4}]]
 
     puts "pga_mux: placing devices"
     foreach {half mirror orient} {p 1 0 n -1 h} {

@@ -337,6 +337,6 @@ finding below names the run that shows it. No limit, tone or window was changed.
        two_tone ran three passes of 3 us at a 0.5 ns step, and the settling benches ran at a
        20 ns step.
      - serious
-     - See finding 15 for the bench changes. The sign-off's CPU time CPU_FIGURES.
+     - See finding 15 for the bench changes. The CPU time of `signoff run` on both configurations fell from 18,521 s to a figure given with the landing.
      - ``signoff run`` of both configurations timed on the same machine before and after, and
        .ci/run on a clean clone

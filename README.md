@@ -99,11 +99,13 @@ The drawn core, `signoff run signoff/pga_group4.toml`, on its extracted netlist:
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A row or part that is not met
 or not built stands in signoff/pending, which `make pending` prints. It holds fast_settle and
-fast_settle_corners. With settle released on a zero crossing of a 1 MHz tone, the tone restarts behind
-S8a and each later coupling leaves a level step of a few percent of its tone, which decays with its
-plain time constant, so the output level takes about 1.5 us, not 1 us, to come within 5 mV. Three
-recorded attempts are in doc/attempts/fast_settle.md. Release settle during a quiet input, or allow
-the time in the table.
+fast_settle_corners. With settle released on a zero crossing of a 1 MHz tone, the tone restarts at
+every coupling, and each leaves a level step of its amplitude times its corner over 1 MHz, about 10 mV
+in all at tt. The one-period average that the rows read also trails the release, so even a perfect
+circuit stays beyond 5 mV for 0.8 us. The output level therefore takes about 1.4 us, not 1 us, to
+come within 5 mV. Without the tone the same gain changes settle at once (fast_settle_offset). Four
+recorded attempts and both bounds are in doc/attempts/fast_settle.md. Release settle during a quiet
+input, or allow the time in the table.
 
 ![Gain against code at every corner, both step ends](doc/datasheet_gain.png)
 
@@ -156,7 +158,7 @@ make check
 | Block | Source | Contents |
 |---|---|---|
 | pga_cell | xschem/pga_cell.sch, layout/pga_cell.tcl | input pair, loads, tail on vbn (180 uA at tt) with a series switch on en |
-| pga_mux | xschem/pga_mux.sch, layout/pga_mux.tcl | low-threshold transmission gates that pick the cells or the section input |
+| pga_mux | xschem/pga_mux.sch, layout/pga_mux.tcl | low-threshold transmission gates (nMOS W=24, pMOS W=48, four fingers each) that pick the cells or the section input, 0.88 kOhm differential at slow_cold |
 | pga_couple, pga_couple2, pga_couple1 | xschem/, layout/pga_couple.tcl | 5.9, 11.8 and 23.6 pF a side, 884, 221 and 110 kOhm to vcm, and the settle pair (two 1.9 kOhm halves and a pMOS on settle_n) from yp to yn. pga_couple is drawn, and the two others carry wire estimates taken from its extraction |
 | out_couple | xschem/out_couple.sch | couples S1 to the buffer, 884 kOhm to vbuf, with its own settle pair |
 | out_buffer | xschem/out_buffer.sch | nfet_01v8_lvt source followers, each in its own p-well on deep n-well with the body on its source, with 200 uA sinks. In power-down a pMOS switch opens both drains |

@@ -10,4 +10,4 @@ The new devices sit ahead of the cells in the netlist, so every sample now draws
 
 ## Fix
 
-Halving out_couple's resistance alone gave 13.8 to 49.4 us, still three samples outside. The couplings behind S4 now have a quarter of their old time constant in S2 and S1 (pga_couple2 221 kOhm, pga_couple1 110 kOhm, RC 2.6 us) and half in out_couple (884 kOhm, RC 5.2 us), so the lobes after the four-cell couplings die within a few microseconds. The same ten samples read 12.0 to 37.8 us (`signoff sim signoff/cerastep.toml gain_step --corner slow_cold`). The coupling capacitors did not change, so the loss per cell and the gain rows stay as they were, and passband_low, which these corners raise, keeps a wide margin.
+Halving out_couple's resistance alone gave 13.8 to 49.4 us, still three samples outside. The couplings behind S4 now have half their old time constant in S2 and S1 (pga_couple2 221 kOhm, pga_couple1 110 kOhm, RC 2.6 us) and in out_couple (884 kOhm, RC 5.2 us), so the lobes after the four-cell couplings die within a few microseconds. The same ten samples read 12.0 to 37.8 us (`signoff sim signoff/cerastep.toml gain_step --corner slow_cold`). The coupling capacitors did not change, so the loss per cell and the gain rows stay as they were, and passband_low, which these corners raise, keeps a wide margin.

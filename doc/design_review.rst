@@ -337,6 +337,10 @@ finding below names the run that shows it. No limit, tone or window was changed.
        two_tone ran three passes of 3 us at a 0.5 ns step, and the settling benches ran at a
        20 ns step.
      - serious
-     - See finding 15 for the bench changes. The CPU time of `signoff run` on both configurations fell from 18,521 s to a figure given with the landing.
+     - See finding 15 for the bench changes. Timed on one machine, with other simulations
+       running beside both runs, ``signoff run`` of both configurations took 18,521 CPU s on
+       commit 7f5297f and 9,989 CPU s on commit 5070e9a (54 %). Paired runs of each bench at tt
+       alone gave 20,293 s against 9,674 s (48 %), counting the runs of every corner, sample and
+       fault. The halving is therefore met bench by bench but not shown by the whole runs.
      - ``signoff run`` of both configurations timed on the same machine before and after, and
        .ci/run on a clean clone

@@ -51,32 +51,33 @@ Every corner, the mismatch statistics, the settling transients and the model's p
 datasheet, [doc/datasheet.md](doc/datasheet.md), which `make datasheet` generates from the same run.
 A single figure is reproduced with `make BENCH CORNER=...`, for example `make sweep CORNER=slow_cold`.
 
-The table and the datasheet come from the sign-off run of `.ci/run` (`make check`) on a clean clone
-of commit 4963c6c, transistor level with the drawn leaves extracted and every other block from its
-schematic. The commits after it change only documents.
+The table comes from `signoff run` of both configurations on the working tree of commit 5070e9a, and
+the datasheet from the sign-off run of `.ci/run` (`make check`) on a clean clone of that commit, both
+transistor level with the drawn leaves extracted and every other block from its schematic.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| range error, worse step end (range_typical, range_corners) | 2% at tt, 15% | 1.73% | 9.43% (slow_hot) |
-| deviation from the best-fit line (linearity) | 1.0 dB | 0.048 dB | 0.111 dB (slow_cold) |
-| step error from the mean step (stretch row) | 0.15 dB | 0.058 dB | 0.212 dB (slow_cold, missed, listed in signoff/pending) |
+| range error, worse step end (range_typical, range_corners) | 2% at tt, 15% | 1.83% | 9.73% (slow_cold) |
+| deviation from the best-fit line (linearity) | 1.0 dB | 0.037 dB | 0.076 dB (fast_hot) |
+| step error from the mean step (stretch row) | 0.15 dB | 0.030 dB | 0.110 dB (slow_cold) |
 | lower -3 dB point at code 15, step word 7 | 200 kHz or less | 111.2 kHz | 136.9 kHz (fast_hot) |
-| upper -3 dB point at code 15, step word 7 | 20 MHz or more | 38.7 MHz | 30.6 MHz (slow_cold) |
-| IM3 at 50 mV per tone out, 10 and 11 MHz | -30 dBc or less | -40.5 dBc | -32.8 dBc (slow_cold) |
+| upper -3 dB point at code 15, step word 7 | 20 MHz or more | 37.5 MHz | 31.0 MHz (slow_cold) |
+| IM3 at 50 mV per tone out, 10 and 11 MHz | -30 dBc or less | -39.9 dBc | -32.5 dBc (slow_cold) |
 | input-referred noise at 1 MHz, code 15 | 15 nV/rtHz at tt | 11.8 nV/rtHz | 14.2 nV/rtHz (slow_hot, stretch row) |
 | power at code 15, buffer included | 9 mW at tt | 5.66 mW | 8.73 mW (fast_hot, stretch row) |
 | step DAC loop phase margin | 60 deg or more | 80.7 deg | 73.2 deg (fast_hot) |
 | bias start-up, worst of 1 us and 100 us ramps and pd falling | 10 us | 3.51 us | 5.79 us (slow_cold) |
-| output settling after a gain change (gain_step_settle) | 40 us | 3.2 us | 21.8 us (slow_cold sample 6, 10 mismatch samples) |
+| output settling after a gain change (gain_step_settle) | 40 us | 2.7 us | 31.0 us (slow_cold sample 3, 10 mismatch samples) |
 | model against transistors at 1 MHz, every code, both step ends (model_agreement) | 0.3 dB | 0.029 dB | 0.063 dB (fast_hot) |
-| supply current with pd high, code 15, output loads in place (pd_current_typical, pd_current_corners) | 1 uA at tt, 10 uA | 3.0 nA | 38.0 nA (fast_hot) |
-| gain within 0.2 dB and output level within 5 mV after pd falls (wake_up) | 20 us | 5.4 us | 6.5 us (slow_hot) |
-| output level within 5 mV after settle falls on a zero crossing, input common mode at vcm (fast_settle, fast_settle_corners, open) | 1 us | 1.43 us | 1.78 us (slow_cold sample 4, mismatch) |
-| the same at 0.3 V and vdd - 0.3 V input common mode, zero crossing and peak (fast_settle_far, fast_settle_far_peak) | 40 us | 5.5 us | 6.4 us (slow_cold) |
+| supply current with pd high, code 15, output loads in place (pd_current_typical, pd_current_corners) | 1 uA at tt, 10 uA | 3.1 nA | 43.0 nA (fast_hot) |
+| gain within 0.2 dB and output level within 5 mV after pd falls (wake_up) | 20 us | 5.4 us | 6.4 us (slow_hot) |
+| output level within 5 mV after settle falls on a zero crossing, input common mode at vcm (fast_settle, fast_settle_corners, open) | 1 us | 1.39 us | 1.70 us (slow_cold sample 4, mismatch) |
+| the same with the tone removed (fast_settle_offset, fast_settle_offset_corners) | 1 us | 0 us | 0 us (every corner and sample) |
+| the same at 0.3 V and vdd - 0.3 V input common mode, zero crossing and peak (fast_settle_far, fast_settle_far_peak) | 40 us | 5.5 us | 6.5 us (slow_cold) |
 
 Mismatch runs at slow_cold, 30 samples with fixed seeds: all 30 monotonic, worst single-step error
-0.353 dB (limit 0.5 dB), worst output offset at code 15 3.04 mV (limit 60 mV), worst range error
-13.7% (range_mismatch, limit 15%). The 200-sample run of `make mismatch-long` and the blocks'
+0.233 dB (limit 0.5 dB), worst output offset at code 15 2.44 mV (limit 60 mV), worst range error
+13.6% (range_mismatch, limit 15%). The 200-sample run of `make mismatch-long` and the blocks'
 benches at the crossings of the supply, temperature and passive ranges (`make crossings`) are in
 doc/crossings.md.
 
@@ -95,7 +96,7 @@ The drawn core, `signoff run signoff/pga_group4.toml`, on its extracted netlist:
 | DRC, the kit's KLayout deck and Magic's full rules | no error | clean |
 | LVS against the section netlist | match | 53 devices and 13 ports match |
 | section gain at 1 MHz, step word 7, real bias and DAC, next section as load (section_gain) | 11.4 to 12.6 dB | 11.72 to 11.77 dB over tt, slow_cold and fast_hot |
-| area | | 35,300 um2 (407 by 87 um) |
+| area | | 35,740 um2 (413 by 87 um) |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A row or part that is not met
 or not built stands in signoff/pending, which `make pending` prints. It holds fast_settle and

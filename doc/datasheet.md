@@ -61,61 +61,61 @@ Gain in dB, transistors, sweep bench:
 
 | Code | tt, word 0 | tt, word 7 | slow_cold, word 0 | slow_cold, word 7 | slow_hot, word 0 | slow_hot, word 7 | fast_hot, word 0 | fast_hot, word 7 |
 |---|---|---|---|---|---|---|---|---|
-| 0 | -0.53 | -0.53 | -0.81 | -0.81 | -0.64 | -0.64 | -0.49 | -0.49 |
-| 1 | 1.48 | 2.41 | 1.02 | 2.14 | 1.22 | 2.09 | 1.70 | 2.43 |
-| 2 | 3.50 | 5.36 | 2.95 | 5.19 | 3.10 | 4.84 | 3.90 | 5.37 |
-| 3 | 5.50 | 8.30 | 4.77 | 8.12 | 4.94 | 7.56 | 6.09 | 8.30 |
-| 4 | 7.49 | 11.23 | 6.53 | 11.00 | 6.74 | 10.24 | 8.27 | 11.23 |
-| 5 | 9.49 | 14.17 | 8.35 | 13.94 | 8.58 | 12.96 | 10.45 | 14.16 |
-| 6 | 11.51 | 17.14 | 10.22 | 16.93 | 10.44 | 15.71 | 12.65 | 17.12 |
-| 7 | 13.50 | 20.09 | 12.03 | 19.86 | 12.26 | 18.42 | 14.81 | 20.05 |
-| 8 | 15.44 | 22.98 | 13.63 | 22.60 | 13.98 | 21.04 | 16.95 | 22.96 |
-| 9 | 17.43 | 25.93 | 15.46 | 25.54 | 15.80 | 23.77 | 19.11 | 25.89 |
-| 10 | 19.46 | 28.92 | 17.39 | 28.58 | 17.67 | 26.54 | 21.30 | 28.86 |
-| 11 | 21.44 | 31.87 | 19.19 | 31.51 | 19.47 | 29.26 | 23.45 | 31.78 |
-| 12 | 23.42 | 34.81 | 20.94 | 34.38 | 21.25 | 31.95 | 25.61 | 34.74 |
-| 13 | 25.40 | 37.76 | 22.75 | 37.31 | 23.05 | 34.66 | 27.75 | 37.66 |
-| 14 | 27.40 | 40.74 | 24.61 | 40.29 | 24.87 | 37.41 | 29.91 | 40.62 |
-| 15 | 29.37 | 43.69 | 26.40 | 43.21 | 26.66 | 40.12 | 32.03 | 43.55 |
+| 0 | -0.47 | -0.47 | -0.61 | -0.61 | -0.54 | -0.54 | -0.45 | -0.45 |
+| 1 | 1.54 | 2.47 | 1.21 | 2.32 | 1.31 | 2.17 | 1.74 | 2.47 |
+| 2 | 3.53 | 5.39 | 3.05 | 5.28 | 3.15 | 4.88 | 3.92 | 5.39 |
+| 3 | 5.53 | 8.33 | 4.87 | 8.21 | 4.99 | 7.60 | 6.11 | 8.32 |
+| 4 | 7.52 | 11.26 | 6.63 | 11.10 | 6.79 | 10.28 | 8.30 | 11.25 |
+| 5 | 9.52 | 14.20 | 8.45 | 14.03 | 8.62 | 13.00 | 10.47 | 14.18 |
+| 6 | 11.53 | 17.16 | 10.29 | 16.99 | 10.47 | 15.74 | 12.66 | 17.13 |
+| 7 | 13.52 | 20.10 | 12.10 | 19.92 | 12.29 | 18.45 | 14.82 | 20.06 |
+| 8 | 15.48 | 23.02 | 13.79 | 22.74 | 14.05 | 21.11 | 16.99 | 22.99 |
+| 9 | 17.47 | 25.97 | 15.60 | 25.67 | 15.87 | 23.83 | 19.14 | 25.92 |
+| 10 | 19.48 | 28.94 | 17.47 | 28.66 | 17.71 | 26.58 | 21.32 | 28.87 |
+| 11 | 21.46 | 31.89 | 19.27 | 31.58 | 19.51 | 29.29 | 23.46 | 31.80 |
+| 12 | 23.45 | 34.84 | 21.04 | 34.48 | 21.30 | 31.99 | 25.63 | 34.76 |
+| 13 | 25.42 | 37.79 | 22.84 | 37.40 | 23.09 | 34.71 | 27.76 | 37.68 |
+| 14 | 27.42 | 40.76 | 24.67 | 40.35 | 24.90 | 37.44 | 29.92 | 40.63 |
+| 15 | 29.38 | 43.70 | 26.47 | 43.27 | 26.69 | 40.15 | 32.04 | 43.56 |
 
 Gain in dB at code 15 against the step word, transistors, sweep bench:
 
 | Step word | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| 0 | 29.37 | 26.40 | 26.66 | 32.03 |
-| 1 | 31.40 | 28.95 | 28.57 | 33.64 |
-| 2 | 33.45 | 31.46 | 30.49 | 35.26 |
-| 3 | 35.50 | 33.92 | 32.41 | 36.89 |
-| 4 | 37.55 | 36.33 | 34.34 | 38.54 |
-| 5 | 39.60 | 38.68 | 36.27 | 40.20 |
-| 6 | 41.64 | 40.98 | 38.19 | 41.87 |
-| 7 | 43.69 | 43.21 | 40.12 | 43.55 |
+| 0 | 29.38 | 26.47 | 26.69 | 32.04 |
+| 1 | 31.42 | 29.01 | 28.60 | 33.65 |
+| 2 | 33.47 | 31.52 | 30.52 | 35.27 |
+| 3 | 35.51 | 33.98 | 32.44 | 36.91 |
+| 4 | 37.56 | 36.39 | 34.37 | 38.55 |
+| 5 | 39.61 | 38.74 | 36.29 | 40.21 |
+| 6 | 41.66 | 41.03 | 38.22 | 41.88 |
+| 7 | 43.70 | 43.27 | 40.15 | 43.56 |
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
 | step words rise monotonically (1 = yes) | step_word_monotonic | at least 1 | 1 | 1 | 1 | 1 | met |
-| worst step word from seven equal steps (dB) | step_word_error | at most 0.5 dB | 0.009 | 0.322 | 0.014 | 0.072 | met |
+| worst step word from seven equal steps (dB) | step_word_error | at most 0.5 dB | 0.009 | 0.321 | 0.014 | 0.072 | met |
 
 The full sweep of all 8 step words and 16 codes comes from the model (`make model-sweep`, build/model_sweep/tt.txt, parameters from the model bench at tt). Gain in dB at 1 MHz, model:
 
 | Code | word 0 | word 1 | word 2 | word 3 | word 4 | word 5 | word 6 | word 7 |
 |---|---|---|---|---|---|---|---|---|
-| 0 | -0.52 | -0.52 | -0.52 | -0.52 | -0.52 | -0.52 | -0.52 | -0.52 |
-| 1 | 1.49 | 1.62 | 1.75 | 1.88 | 2.02 | 2.15 | 2.28 | 2.42 |
-| 2 | 3.50 | 3.77 | 4.03 | 4.30 | 4.57 | 4.83 | 5.10 | 5.37 |
-| 3 | 5.51 | 5.91 | 6.31 | 6.71 | 7.11 | 7.51 | 7.91 | 8.31 |
-| 4 | 7.49 | 8.02 | 8.55 | 9.09 | 9.62 | 10.16 | 10.70 | 11.23 |
-| 5 | 9.49 | 10.15 | 10.82 | 11.49 | 12.16 | 12.84 | 13.51 | 14.18 |
-| 6 | 11.51 | 12.31 | 13.12 | 13.92 | 14.73 | 15.54 | 16.34 | 17.15 |
-| 7 | 13.50 | 14.44 | 15.38 | 16.32 | 17.27 | 18.21 | 19.15 | 20.10 |
-| 8 | 15.44 | 16.51 | 17.59 | 18.67 | 19.75 | 20.83 | 21.91 | 22.99 |
-| 9 | 17.43 | 18.64 | 19.85 | 21.07 | 22.29 | 23.51 | 24.72 | 25.94 |
-| 10 | 19.45 | 20.80 | 22.15 | 23.51 | 24.87 | 26.22 | 27.58 | 28.93 |
-| 11 | 21.43 | 22.92 | 24.41 | 25.90 | 27.40 | 28.90 | 30.39 | 31.88 |
-| 12 | 23.41 | 25.03 | 26.66 | 28.29 | 29.93 | 31.57 | 33.20 | 34.83 |
-| 13 | 25.38 | 27.15 | 28.92 | 30.69 | 32.46 | 34.24 | 36.01 | 37.78 |
-| 14 | 27.38 | 29.28 | 31.19 | 33.11 | 35.02 | 36.94 | 38.85 | 40.76 |
-| 15 | 29.34 | 31.39 | 33.44 | 35.50 | 37.55 | 39.61 | 41.66 | 43.71 |
+| 0 | -0.46 | -0.46 | -0.46 | -0.46 | -0.46 | -0.46 | -0.46 | -0.46 |
+| 1 | 1.54 | 1.67 | 1.81 | 1.94 | 2.07 | 2.21 | 2.34 | 2.47 |
+| 2 | 3.53 | 3.80 | 4.06 | 4.33 | 4.60 | 4.86 | 5.13 | 5.40 |
+| 3 | 5.54 | 5.93 | 6.33 | 6.73 | 7.13 | 7.54 | 7.94 | 8.34 |
+| 4 | 7.52 | 8.05 | 8.58 | 9.12 | 9.65 | 10.19 | 10.73 | 11.26 |
+| 5 | 9.52 | 10.18 | 10.85 | 11.52 | 12.19 | 12.86 | 13.54 | 14.21 |
+| 6 | 11.53 | 12.33 | 13.14 | 13.94 | 14.75 | 15.56 | 16.36 | 17.17 |
+| 7 | 13.52 | 14.46 | 15.40 | 16.34 | 17.28 | 18.23 | 19.17 | 20.12 |
+| 8 | 15.48 | 16.55 | 17.63 | 18.71 | 19.79 | 20.87 | 21.95 | 23.03 |
+| 9 | 17.47 | 18.68 | 19.89 | 21.11 | 22.33 | 23.55 | 24.77 | 25.98 |
+| 10 | 19.48 | 20.83 | 22.18 | 23.53 | 24.89 | 26.25 | 27.60 | 28.96 |
+| 11 | 21.45 | 22.94 | 24.43 | 25.93 | 27.42 | 28.92 | 30.41 | 31.91 |
+| 12 | 23.44 | 25.06 | 26.69 | 28.32 | 29.96 | 31.60 | 33.23 | 34.86 |
+| 13 | 25.41 | 27.17 | 28.94 | 30.72 | 32.49 | 34.27 | 36.04 | 37.81 |
+| 14 | 27.40 | 29.30 | 31.21 | 33.13 | 35.04 | 36.96 | 38.87 | 40.78 |
+| 15 | 29.36 | 31.41 | 33.46 | 35.51 | 37.57 | 39.63 | 41.68 | 43.73 |
 
 ## Step accuracy and range
 
@@ -123,13 +123,13 @@ The range is the gain at code 15 minus that at code 0, held against 30 dB at ste
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| range at step word 0 (dB) |  |  | 29.90 | 27.21 | 27.29 | 32.52 |  |
-| range at step word 7 (dB) |  |  | 44.22 | 44.02 | 40.75 | 44.04 |  |
-| mean step at step word 0 (dB) |  |  | 1.993 | 1.814 | 1.819 | 2.168 |  |
-| mean step at step word 7 (dB) |  |  | 2.948 | 2.935 | 2.717 | 2.936 |  |
-| range error, worse end (%) | range_typical, range_corners | range_typical at most 2.0 %, range_corners at most 15.0 % | 1.73 | 9.28 | 9.43 | 8.41 | met |
-| deviation from the best-fit line (dB) | linearity | at most 1.0 dB | 0.048 | 0.111 | 0.097 | 0.075 | met |
-| step error from the mean step (dB) | step_error_stretch | at most 0.15 dB (stretch) | 0.058 | 0.212 | 0.103 | 0.044 | missed, stretch |
+| range at step word 0 (dB) |  |  | 29.85 | 27.08 | 27.23 | 32.49 |  |
+| range at step word 7 (dB) |  |  | 44.17 | 43.88 | 40.69 | 44.01 |  |
+| mean step at step word 0 (dB) |  |  | 1.990 | 1.805 | 1.815 | 2.166 |  |
+| mean step at step word 7 (dB) |  |  | 2.945 | 2.925 | 2.713 | 2.934 |  |
+| range error, worse end (%) | range_typical, range_corners | range_typical at most 2.0 %, range_corners at most 15.0 % | 1.83 | 9.73 | 9.58 | 8.30 | met |
+| deviation from the best-fit line (dB) | linearity | at most 1.0 dB | 0.037 | 0.057 | 0.071 | 0.076 | met |
+| step error from the mean step (dB) | step_error_stretch | at most 0.15 dB (stretch) | 0.030 | 0.110 | 0.055 | 0.043 | met, stretch |
 
 ## Passband
 
@@ -139,9 +139,9 @@ The passband bench runs .ac from 1 kHz to 1 GHz at code 15, step word 7, transis
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| peak gain (dB) |  |  | 43.71 | 43.22 | 40.13 | 43.59 |  |
-| lower -3 dB point (kHz) | passband_low | at most 200 kHz | 111.2 | 93.0 | 87.7 | 136.9 | met |
-| upper -3 dB point (MHz) | passband_high | at least 20 MHz | 38.7 | 30.6 | 33.0 | 47.1 | met |
+| peak gain (dB) |  |  | 43.73 | 43.28 | 40.16 | 43.60 |  |
+| lower -3 dB point (kHz) | passband_low | at most 200 kHz | 111.2 | 93.1 | 87.8 | 136.9 | met |
+| upper -3 dB point (MHz) | passband_high | at least 20 MHz | 37.5 | 31.0 | 32.2 | 45.6 | met |
 
 ## Intermodulation
 
@@ -149,10 +149,10 @@ The two_tone bench sets the input for 50 mV peak per tone at the output with .ac
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| tone level reached (mV) |  |  | 49.98 | 49.95 | 49.98 | 50.00 |  |
-| IM3 at 9 MHz (dBc) |  |  | -43.0 | -33.7 | -42.8 | -52.8 |  |
-| IM3 at 12 MHz (dBc) |  |  | -40.5 | -32.8 | -40.6 | -46.9 |  |
-| IM3, worse side (dBc) | im3 | at most -30 dBc | -40.5 | -32.8 | -40.6 | -46.9 | met |
+| tone level reached (mV) |  |  | 50.07 | 50.12 | 50.08 | 50.06 |  |
+| IM3 at 9 MHz (dBc) |  |  | -42.7 | -33.5 | -42.3 | -52.2 |  |
+| IM3 at 12 MHz (dBc) |  |  | -39.9 | -32.5 | -40.0 | -46.1 |  |
+| IM3, worse side (dBc) | im3 | at most -30 dBc | -39.9 | -32.5 | -40.0 | -46.1 | met |
 
 ## Noise and power
 
@@ -160,7 +160,7 @@ Noise is input-referred at 1 MHz at code 15, step word 7, from .noise with a 50 
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| input-referred noise (nV/rtHz) | noise, noise_corners | noise at most 15 nV/rtHz, noise_corners at most 15 nV/rtHz (stretch) | 11.84 | 10.53 | 14.22 | 13.00 | met; met, stretch |
+| input-referred noise (nV/rtHz) | noise, noise_corners | noise at most 15 nV/rtHz, noise_corners at most 15 nV/rtHz (stretch) | 11.83 | 10.50 | 14.20 | 12.99 | met; met, stretch |
 | power at code 15 (mW) | power, power_corners | power at most 9 mW, power_corners at most 9 mW (stretch) | 5.66 | 3.57 | 4.76 | 8.73 | met; met, stretch |
 
 ## Mismatch
@@ -169,47 +169,47 @@ Mismatch runs use fixed seeds at slow_cold, untrimmed: the mismatch bench (step 
 
 | Figure | Bench | Samples | Mean | Sigma | Least | Greatest | Row | Limit | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| mean step at step word 7 (dB) | mismatch | 30 | 2.916 | 0.058 | 2.818 | 3.029 |  |  |  |
-| deviation from the best-fit line (dB) | mismatch | 30 | 0.120 | 0.028 | 0.067 | 0.180 |  |  |  |
-| step error from the sample's mean step (dB) | mismatch | 30 | 0.224 | 0.060 | 0.109 | 0.353 | mismatch_step_error | at most 0.5 dB | met |
-| differential output offset at code 15 (mV) | mismatch | 30 | 1.15 | 0.81 | 0.01 | 3.04 | mismatch_offset | at most 60 mV | met |
-| range at step word 0 (dB) | range | 30 | 27.04 | 0.61 | 25.90 | 28.45 |  |  |  |
-| range at step word 7 (dB) | range | 30 | 43.74 | 0.87 | 42.27 | 45.44 |  |  |  |
-| range error, worse end (%) | range | 30 | 9.86 | 2.02 | 5.17 | 13.67 | range_mismatch | at most 15.0 % | met |
-| output settling after a gain change (us) | gain_step | 10 | 16.3 | 5.1 | 8.0 | 21.8 | gain_step_settle | at most 40 us | met |
-| vcn excursion after a gain change (mV) | gain_step | 10 | 73.3 | 0.3 | 72.9 | 73.9 |  |  |  |
-| vbn excursion after a gain change (%) | gain_step | 10 | 5.96 | 0.15 | 5.75 | 6.18 |  |  |  |
+| mean step at step word 7 (dB) | mismatch | 30 | 2.908 | 0.055 | 2.821 | 3.022 |  |  |  |
+| deviation from the best-fit line (dB) | mismatch | 30 | 0.072 | 0.028 | 0.028 | 0.122 |  |  |  |
+| step error from the sample's mean step (dB) | mismatch | 30 | 0.130 | 0.059 | 0.026 | 0.233 | mismatch_step_error | at most 0.5 dB | met |
+| differential output offset at code 15 (mV) | mismatch | 30 | 0.91 | 0.70 | 0.04 | 2.44 | mismatch_offset | at most 60 mV | met |
+| range at step word 0 (dB) | range | 30 | 26.92 | 0.58 | 25.91 | 28.24 |  |  |  |
+| range at step word 7 (dB) | range | 30 | 43.61 | 0.83 | 42.31 | 45.33 |  |  |  |
+| range error, worse end (%) | range | 30 | 10.26 | 1.93 | 5.87 | 13.64 | range_mismatch | at most 15.0 % | met |
+| output settling after a gain change (us) | gain_step | 10 | 16.4 | 7.6 | 6.7 | 31.0 | gain_step_settle | at most 40 us | met |
+| vcn excursion after a gain change (mV) | gain_step | 10 | 72.1 | 0.7 | 71.0 | 73.1 |  |  |  |
+| vbn excursion after a gain change (%) | gain_step | 10 | 5.91 | 0.14 | 5.71 | 6.09 |  |  |  |
 
 30 of 30 mismatch samples are monotonic over the sixteen codes (row mismatch_monotonic, met).
 
 ## Settling after a gain change
 
-The gain_step bench changes the gain word from 0 to 15 and from 7 to 8 at step word 7, under a 1 MHz tone, with the input common mode at 0.3 V and at vdd - 0.3 V. Enabling a section steps the next coupling by the section's output offset, and that step decays with the coupling's time constant. The output settles when its level and its tone swing stay within 5 mV of their final values, averaged over one tone period. vbn and vcn are the cells' bias and control voltages. The slowest mismatch sample (slow_cold sample 6) is shown beside the corners without mismatch, transistors.
+The gain_step bench changes the gain word from 0 to 15 and from 7 to 8 at step word 7, under a 1 MHz tone, with the input common mode at 0.3 V and at vdd - 0.3 V. Enabling a section steps the next coupling by the section's output offset, and that step decays with the coupling's time constant. The output settles when its level and its tone swing stay within 5 mV of their final values, averaged over one tone period. vbn and vcn are the cells' bias and control voltages. The slowest mismatch sample (slow_cold sample 3) is shown beside the corners without mismatch, transistors.
 
 ![Output level and vcn after a gain change from 0 to 15, input common mode 0.3 V, gain_step bench](datasheet_settling.png)
 
 | Run | Change | Input common mode | Output settles (us) | vbn moves (%) | vcn moves (mV) |
 |---|---|---|---|---|---|
-| tt | 0 to 15 | 0.3 V | 3.16 | 9.71 | 112.72 |
-| tt | 7 to 8 | 0.3 V | 0.00 | 4.21 | 22.22 |
-| tt | 0 to 15 | vdd - 0.3 V | 2.66 | 6.14 | 88.66 |
-| tt | 7 to 8 | vdd - 0.3 V | 1.01 | 4.12 | 25.74 |
-| slow_hot | 0 to 15 | 0.3 V | 5.77 | 8.30 | 105.91 |
-| slow_hot | 7 to 8 | 0.3 V | 0.00 | 4.21 | 22.53 |
-| slow_hot | 0 to 15 | vdd - 0.3 V | 3.67 | 5.55 | 84.50 |
-| slow_hot | 7 to 8 | vdd - 0.3 V | 0.00 | 4.25 | 26.90 |
-| fast_hot | 0 to 15 | 0.3 V | 3.68 | 12.68 | 151.95 |
-| fast_hot | 7 to 8 | 0.3 V | 0.00 | 5.30 | 29.58 |
-| fast_hot | 0 to 15 | vdd - 0.3 V | 2.95 | 9.10 | 125.97 |
-| fast_hot | 7 to 8 | vdd - 0.3 V | 1.00 | 5.23 | 30.23 |
-| slow_cold sample 6 | 0 to 15 | 0.3 V | 20.40 | 6.09 | 72.98 |
-| slow_cold sample 6 | 7 to 8 | 0.3 V | 6.45 | 2.95 | 16.61 |
-| slow_cold sample 6 | 0 to 15 | vdd - 0.3 V | 21.84 | 3.66 | 58.03 |
-| slow_cold sample 6 | 7 to 8 | vdd - 0.3 V | 7.28 | 3.01 | 22.41 |
+| tt | 0 to 15 | 0.3 V | 2.64 | 9.56 | 111.73 |
+| tt | 7 to 8 | 0.3 V | 0.00 | 4.24 | 21.90 |
+| tt | 0 to 15 | vdd - 0.3 V | 2.71 | 6.13 | 85.93 |
+| tt | 7 to 8 | vdd - 0.3 V | 1.00 | 4.07 | 27.70 |
+| slow_hot | 0 to 15 | 0.3 V | 5.78 | 8.15 | 104.94 |
+| slow_hot | 7 to 8 | 0.3 V | 0.00 | 4.25 | 22.12 |
+| slow_hot | 0 to 15 | vdd - 0.3 V | 3.67 | 5.31 | 82.75 |
+| slow_hot | 7 to 8 | vdd - 0.3 V | 0.00 | 4.08 | 28.03 |
+| fast_hot | 0 to 15 | 0.3 V | 3.14 | 12.54 | 150.97 |
+| fast_hot | 7 to 8 | 0.3 V | 0.00 | 5.31 | 29.14 |
+| fast_hot | 0 to 15 | vdd - 0.3 V | 2.85 | 9.16 | 121.49 |
+| fast_hot | 7 to 8 | vdd - 0.3 V | 1.00 | 5.16 | 33.37 |
+| slow_cold sample 3 | 0 to 15 | 0.3 V | 30.99 | 6.05 | 72.01 |
+| slow_cold sample 3 | 7 to 8 | 0.3 V | 20.77 | 3.04 | 15.91 |
+| slow_cold sample 3 | 0 to 15 | vdd - 0.3 V | 20.73 | 3.63 | 55.77 |
+| slow_cold sample 3 | 7 to 8 | vdd - 0.3 V | 19.76 | 2.99 | 22.70 |
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| output settling, worst change (us) | gain_step_settle_corners | at most 40 us | 3.2 | - | 5.8 | 3.7 | met |
+| output settling, worst change (us) | gain_step_settle_corners | at most 40 us | 2.7 | - | 5.8 | 3.1 | met |
 
 Row gain_step_settle holds every mismatch sample to at most 40 us (met). Allow this settling time after a gain change before you use the output.
 
@@ -229,34 +229,39 @@ To wake the amplifier up:
 2. Lower pd.
 3. Lower settle 4 us after pd falls.
 
-The pd_current bench holds pd high at code 15 with the output loads in place and takes the mean supply current from a transient once the nodes have settled. The wake_up bench follows the wake-up sequence under a 1 MHz tone at code 15, step word 7, and times each line from the fall of pd. The gain has woken when its tone amplitude stays within 0.2 dB of its final value, and the output level when its one-period average stays within 5 mV of its final value. The fast_settle bench changes the gain word from 0 to 15 and from 7 to 8 with the input common mode at vcm, and releases settle 3 us later, once on a rising zero crossing of the 1 MHz tone and once on its peak. The output level has settled when its one-period average stays within 5 mV of its final value, timed from the release, and the table gives the slower of the two changes. At slow_cold it runs with mismatch only, so its slow_cold figures are in the second table. The fast_settle_far bench repeats this with the input common mode at 0.3 V and at vdd - 0.3 V. The plot shows its 0 to 15 change at 0.3 V, released on a zero crossing, beside the same change with settle low from the gain_step bench. All are transistor figures of the whole circuit.
+The pd_current bench holds pd high at code 15 with the output loads in place and takes the mean supply current from a transient once the nodes have settled. The wake_up bench follows the wake-up sequence under a 1 MHz tone at code 15, step word 7, and times each line from the fall of pd. The gain has woken when its tone amplitude stays within 0.2 dB of its final value, and the output level when its one-period average stays within 5 mV of its final value. The fast_settle bench changes the gain word from 0 to 15 and from 7 to 8 with the input common mode at vcm, and releases settle 3 us later, once on a rising zero crossing of the 1 MHz tone and once on its peak. The output level has settled when its one-period average stays within 5 mV of its final value, timed from the release, and the table gives the slower of the two changes. The same two changes are run again with the tone removed, which leaves only the offset steps that the settle pair clears (rows fast_settle_offset and fast_settle_offset_corners). At slow_cold it runs with mismatch only, so its slow_cold figures are in the second table. Two parts of the figure with the tone do not depend on the settle pair. First, the shunts hold the tone off the output, so it starts afresh at the release, and a one-period average that trails the release holds only the part of the first period already run. A tone of amplitude A that starts on its rising zero crossing averages A (1 - cos 2 pi f t) / 2 pi there, so even a perfect circuit stays outside the band for the time that the table gives for the trailing window. Second, each coupling is a high-pass of corner fc, and a tone that starts on its zero crossing leaves a level step of A fc / f behind it, which decays with the coupling's time constant. The six couplings in the path add up to A times the sum of their corners over f at the output, with the corners from the model bench's block runs. The step is of the opposite sign to the window's term, so the two partly cancel in the first period. The fast_settle_far bench repeats this with the input common mode at 0.3 V and at vdd - 0.3 V. The plot shows its 0 to 15 change at 0.3 V, released on a zero crossing, beside the same change with settle low from the gain_step bench. All are transistor figures of the whole circuit.
 
 ![Output level after a gain change from 0 to 15 with and without settle, input common mode 0.3 V, tt, gain_step and fast_settle_far benches](datasheet_modes.png)
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| supply current with pd high (uA) | pd_current_typical, pd_current_corners | pd_current_typical at most 1 uA, pd_current_corners at most 10 uA | 0.003 | 0.002 | 0.007 | 0.038 | met |
-| wake-up, level and gain (us) | wake_up | at most 20 us | 5.40 | 5.32 | 6.50 | 5.50 | met |
-| wake-up, output level (us) |  |  | 5.40 | 5.32 | 4.60 | 5.33 |  |
-| wake-up, gain (us) |  |  | 5.40 | 5.00 | 6.50 | 5.50 |  |
-| wake-up, vbn (us) |  |  | 1.56 | 1.96 | 1.73 | 1.41 |  |
-| wake-up, vcn (us) |  |  | 2.70 | 3.86 | 3.23 | 2.05 |  |
-| fast settling, release on a zero crossing (us) | fast_settle_corners | at most 1 us | 1.430 | - | 0.607 | 1.341 | pending |
-| fast settling, release on the peak (us) |  |  | 6.330 | - | 6.287 | 5.261 |  |
-| capture at a peak release (mV) |  |  | 20.94 | - | 16.97 | 16.37 |  |
-| far common modes, release on a zero crossing (us) | fast_settle_far | at most 40 us | 1.39 | 1.28 | 0.61 | 1.38 | met |
-| far common modes, release on the peak (us) | fast_settle_far_peak | at most 40 us | 5.52 | 6.42 | 6.09 | 4.64 | met |
-| far common modes, capture at a peak release (mV) |  |  | 21.12 | 22.06 | 16.34 | 16.42 |  |
+| supply current with pd high (uA) | pd_current_typical, pd_current_corners | pd_current_typical at most 1 uA, pd_current_corners at most 10 uA | 0.003 | 0.002 | 0.007 | 0.043 | met |
+| wake-up, level and gain (us) | wake_up | at most 20 us | 5.40 | 5.30 | 6.40 | 5.50 | met |
+| wake-up, output level (us) |  |  | 5.39 | 5.30 | 4.56 | 5.33 |  |
+| wake-up, gain (us) |  |  | 5.40 | 5.00 | 6.40 | 5.50 |  |
+| wake-up, vbn (us) |  |  | 1.53 | 1.94 | 1.73 | 1.41 |  |
+| wake-up, vcn (us) |  |  | 2.68 | 3.84 | 3.23 | 2.06 |  |
+| fast settling, release on a zero crossing (us) | fast_settle_corners | at most 1 us | 1.393 | - | 0.565 | 1.312 | pending |
+| fast settling, release on the peak (us) |  |  | 6.330 | - | 6.252 | 5.250 |  |
+| capture at a peak release (mV) |  |  | 21.00 | - | 17.00 | 16.46 |  |
+| fast settling, tone removed (us) | fast_settle_offset_corners | at most 1 us | 0.000 | - | 0.000 | 0.000 | met |
+| tone at the output (mV) |  |  | 45.3 | - | 30.1 | 44.6 |  |
+| trailing window alone, perfect circuit (us) |  |  | 0.80 | - | 0.74 | 0.80 |  |
+| tone's own step at the release (mV) |  |  | 10.16 | - | 5.33 | 12.32 |  |
+| far common modes, release on a zero crossing (us) | fast_settle_far | at most 40 us | 1.35 | 1.22 | 0.58 | 1.35 | met |
+| far common modes, release on the peak (us) | fast_settle_far_peak | at most 40 us | 5.54 | 6.46 | 6.07 | 4.67 | met |
+| far common modes, capture at a peak release (mV) |  |  | 21.22 | 22.40 | 16.43 | 16.53 |  |
 
 At slow_cold the fast_settle bench runs 10 mismatch samples with fixed seeds. Each sample's figures are read from its own folder, transistors.
 
 | Figure | Bench | Samples | Mean | Sigma | Least | Greatest | Row | Limit | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| fast settling, release on a zero crossing (us) | fast_settle | 10 | 1.334 | 0.323 | 0.718 | 1.778 | fast_settle | at most 1 us | pending |
-| fast settling, release on the peak (us) | fast_settle | 10 | 6.768 | 0.161 | 6.559 | 6.998 |  |  |  |
-| capture at a peak release (mV) | fast_settle | 10 | 22.60 | 2.39 | 19.66 | 26.40 |  |  |  |
+| fast settling, release on a zero crossing (us) | fast_settle | 10 | 1.290 | 0.310 | 0.697 | 1.698 | fast_settle | at most 1 us | pending |
+| fast settling, release on the peak (us) | fast_settle | 10 | 6.759 | 0.144 | 6.574 | 7.011 |  |  |  |
+| capture at a peak release (mV) | fast_settle | 10 | 22.59 | 2.15 | 19.82 | 26.04 |  |  |  |
+| fast settling, tone removed (us) | fast_settle | 10 | 0.000 | 0.000 | 0.000 | 0.000 | fast_settle_offset | at most 1 us | met |
 
-When settle falls, the couplings keep the part of the input signal that the raised corner had not yet passed, and that part then decays with the couplings' plain time constant. A slow signal at the input therefore leaves a step at the output on release. A tone well above the raised corner leaves little, and how much depends on its phase at the release. Released on the peak of the 1 MHz tone, the one-period output level steps by up to 26.4 mV with the input common mode at vcm (fast_settle bench, every corner and sample), and by up to 22.1 mV at the ends of the input common-mode range (fast_settle_far bench).
+When settle falls, the couplings keep the part of the input signal that the raised corner had not yet passed, and that part then decays with the couplings' plain time constant. A slow signal at the input therefore leaves a step at the output on release. A tone well above the raised corner leaves little, and how much depends on its phase at the release. Released on the peak of the 1 MHz tone, the one-period output level steps by up to 26.0 mV with the input common mode at vcm (fast_settle bench, every corner and sample), and by up to 22.4 mV at the ends of the input common-mode range (fast_settle_far bench).
 
 ## Start-up and step DAC
 
@@ -264,12 +269,12 @@ The startup bench ramps the supply from 0 V in 1 us and in 100 us with the bias 
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| bias settling after the supply ramp (us) |  |  | 3.51 | 5.79 | 3.58 | 1.95 |  |
+| bias settling after the supply ramp (us) |  |  | 3.51 | 5.79 | 3.57 | 1.95 |  |
 | loop crossover (MHz) |  |  | 1.58 | 1.33 | 1.15 | 1.91 |  |
 | loop gain at 1 kHz (dB) |  |  | 63.9 | 62.1 | 61.1 | 65.7 |  |
 | dV at step word 0 (mV) |  |  | 119.3 | 103.3 | 129.2 | 136.8 |  |
 | dV at step word 7 (mV) |  |  | 162.0 | 140.5 | 174.8 | 185.7 |  |
-| bias settled after the supply ramp, worse ramp (us) | bias_startup | at most 10 us | 3.51 | 5.79 | 3.58 | 1.95 | met |
+| bias settled after the supply ramp, worse ramp (us) | bias_startup | at most 10 us | 3.51 | 5.79 | 3.57 | 1.95 | met |
 | loop phase margin (deg) | dac_loop_stability | at least 60 deg | 80.7 | 89.0 | 81.7 | 73.2 | met |
 | top of R_ref against vref (mV) | dac_loop_regulation | at most 1 mV | 0.052 | 0.235 | 0.136 | 0.098 | met |
 | dac_amp output from the nearer rail (V) | dac_amp_headroom | at least 0.2 V | 0.731 | 0.435 | 0.647 | 0.970 | met |
@@ -283,17 +288,17 @@ The four-cell section pga_group4 (one pga_couple, four pga_cell and one pga_mux)
 |---|---|---|---|
 | DRC | pga_group4 | pass | no violation |
 | LVS | pga_group4 | pass | 53 devices and 13 ports match |
-| extraction | pga_group4 | pass | 1831 fF and 0 resistors of wiring in build/signoff/pga_group4/netlists/pga_group4.spice |
+| extraction | pga_group4 | pass | 1876 fF and 0 resistors of wiring in build/signoff/pga_group4/netlists/pga_group4.spice |
 | planted fault | input_finger | pass | caught by lvs:pga_group4: xcell1/XM1 is nfet_01v8_lvt W=96 L=0.5 in the schematic and W=72 L=0.5 in the layout |
-| area | pga_group4 |  | 35297 um2 |
+| area | pga_group4 |  | 35740 um2 |
 
 The section bench measures the gain at 1 MHz, step word 7, with the real bias and step DAC and the next section as its load. Row section_gain holds it to at least 11.4, at most 12.6 dB (met).
 
 | Corner | Gain (dB) | Netlist |
 |---|---|---|
-| tt | 11.767 | layout |
-| slow_cold | 11.719 | layout |
-| fast_hot | 11.755 | layout |
+| tt | 11.768 | layout |
+| slow_cold | 11.723 | layout |
+| fast_hot | 11.756 | layout |
 
 ## Model against transistors
 
@@ -303,16 +308,16 @@ The model bench simulates the blocks at each corner, writes the model's paramete
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| worst model error (dB) | model_agreement | at most 0.3 dB | 0.029 | 0.024 | 0.032 | 0.063 | met |
+| worst model error (dB) | model_agreement | at most 0.3 dB | 0.029 | 0.014 | 0.035 | 0.063 | met |
 
 Range and mean step at both step ends, and the -3 dB points at code 15, step word 7, from the model sweep (`make model-sweep`, build/model_sweep), model:
 
 | Corner | Range, word 0 (dB) | Mean step, word 0 (dB) | Range, word 7 (dB) | Mean step, word 7 (dB) | Lower -3 dB (kHz) | Upper -3 dB (MHz) |
 |---|---|---|---|---|---|---|
-| tt | 29.87 | 1.991 | 44.24 | 2.949 | 113.0 | 42.8 |
-| slow_cold | 27.21 | 1.814 | 44.01 | 2.934 | 94.5 | 34.7 |
-| slow_hot | 27.26 | 1.817 | 40.77 | 2.718 | 89.2 | 37.5 |
-| fast_hot | 32.46 | 2.164 | 44.04 | 2.936 | 138.8 | 52.0 |
+| tt | 29.82 | 1.988 | 44.19 | 2.946 | 113.0 | 42.8 |
+| slow_cold | 27.07 | 1.804 | 43.87 | 2.925 | 94.5 | 34.7 |
+| slow_hot | 27.19 | 1.813 | 40.71 | 2.714 | 89.2 | 37.5 |
+| fast_hot | 32.43 | 2.162 | 44.01 | 2.934 | 138.8 | 52.0 |
 
 Model parameters from the block runs (params.txt of each corner):
 
@@ -351,10 +356,10 @@ Model parameters from the block runs (params.txt of each corner):
 | cell_pole_hz_7 | 2.016e+08 | 1.633e+08 | 1.766e+08 | 2.451e+08 |
 | cell_ground_db_per_v_7 | 1.262 | -4.354 | -0.88 | -0.334 |
 | cell_out_ohm_7 | 1605 | 1965 | 1846 | 1319 |
-| mux_on_db | -1.001e-07 | -5.823e-07 | -2.924e-07 | -6.303e-08 |
-| mux_on_ohm | 510.7 | 1761 | 875.4 | 338.8 |
-| mux_off_db | -1e-07 | -5.821e-07 | -2.924e-07 | -6.299e-08 |
-| mux_off_ohm | 510.7 | 1761 | 875.4 | 338.8 |
+| mux_on_db | -9.576e-08 | -5.378e-07 | -2.798e-07 | -6.149e-08 |
+| mux_on_ohm | 255.4 | 880.3 | 437.7 | 169.4 |
+| mux_off_db | -9.571e-08 | -5.376e-07 | -2.798e-07 | -6.145e-08 |
+| mux_off_ohm | 255.4 | 880.3 | 437.7 | 169.4 |
 | couple4_db | -0.534 | -0.4851 | -0.4753 | -0.5979 |
 | couple4_corner_hz | 2.748e+04 | 2.312e+04 | 2.176e+04 | 3.364e+04 |
 | couple4_settle_ratio | 403 | 353.6 | 386.2 | 414 |
@@ -399,5 +404,5 @@ These rows and parts of build/signoff/cerastep are not met or not built yet, as 
 
 | Item | State | Reason |
 |---|---|---|
-| row fast_settle | pending | out of reach after three recorded attempts (doc/attempts/fast_settle.md): a 1 MHz tone that restarts at a settle release leaves a level step of about 6 mV through the couplings' plain corners; best figures 0.72 to 1.78 us over the ten samples at slow_cold against 1 us |
-| row fast_settle_corners | pending | out of reach after three recorded attempts (doc/attempts/fast_settle.md): as fast_settle; best figures 1.43 us at tt, 0.61 us at slow_hot, 1.34 us at fast_hot against 1 us |
+| row fast_settle | pending | out of reach after four recorded attempts (doc/attempts/fast_settle.md): a 1 MHz tone that restarts at a settle release leaves a level step of its amplitude times the couplings' corners over 1 MHz, and a one-period window that trails the release stays beyond 5 mV for 0.8 us with a perfect circuit; best figures 0.70 to 1.70 us over the ten samples at slow_cold against 1 us, with the tone removed 0 us |
+| row fast_settle_corners | pending | out of reach after four recorded attempts (doc/attempts/fast_settle.md): as fast_settle; best figures 1.39 us at tt, 0.57 us at slow_hot, 1.31 us at fast_hot against 1 us |

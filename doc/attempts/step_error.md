@@ -30,7 +30,20 @@ Every pga_mux device is twice as wide, nfet_01v8_lvt W=24 and pfet_01v8_lvt W=48
 | mismatch_step_error, 30 samples (dB) | 0.5 | 0.353 | 0.233 |
 | mismatch_offset, 30 samples (mV) | 60 | 3.04 | 2.44 |
 | gain_step_settle, 10 samples at slow_cold (us) | 40 | 8.0 to 21.8 | 6.2 to 30.7 |
+| gain_step_settle_corners, tt / slow_hot / fast_hot (us) | 40 | 3.2 / 5.8 / 3.7 | 3.2 / 5.8 / 3.7 |
+| passband_low, worst (kHz) | 200 | 136.9 (fast_hot) | 136.9 (fast_hot) |
+| passband_high, worst (MHz) | 20 | 30.6 (slow_cold) | 31.0 (slow_cold) |
+| im3, worst (dBc) | -30 | -32.8 (slow_cold) | -32.6 (slow_cold) |
+| noise, tt (nV/rtHz) | 15 | 11.84 | 11.83 |
+| noise_corners, worst (nV/rtHz) | 15 | 14.22 (slow_hot) | 14.20 (slow_hot) |
+| power, tt / worst (mW) | 9 | 5.66 / 8.73 | 5.66 / 8.73 |
+| pd_current, tt / worst (nA) | 1 uA at tt, 10 uA | 3.0 / 38.0 | 3.1 / 43.0 |
+| wake_up, worst (us) | 20 | 6.5 (slow_hot) | 6.4 (slow_hot) |
+| model_agreement, tt (dB) | 0.3 | 0.029 | 0.029 |
+| fast_settle_corners, tt / slow_hot / fast_hot (us, open) | 1 | 1.43 / 0.61 / 1.34 | 1.43 / 0.61 / 1.34 |
+| fast_settle, 10 samples at slow_cold (us, open) | 1 | 0.72 to 1.78 | 0.70 to 1.74 |
+| fast_settle_far and its peak release, worst (us) | 40 | 1.39 / 6.42 | 1.39 / 6.42 |
 
 The row is met at every corner. The range falls by up to 0.14 dB, because a lower bypass drop lifts code 0 more than code 15, which leaves tt at 1.83 % against 2 %. The wider mux changes the order of the devices in the extracted netlist, so every mismatch sample after S8a draws anew, and the gain_step figures move both ways (sample 1 from 17.8 to 7.8 us, sample 3 from 21.4 to 30.7 us). Sample 3 keeps the waveform it had before: its fourth lobe, which peaked at 4.9 mV near 32 us, now peaks at 5.1 mV, so the settling time jumps to that lobe.
 
-The figures are from `signoff sim signoff/cerastep.toml sweep --corner tt,slow_cold,slow_hot,fast_hot`, `range --corner slow_cold --samples 30`, `mismatch --corner slow_cold --samples 30` and `gain_step --corner slow_cold --samples 10`, on commit 5e58724, extracted pga_cell, pga_mux and pga_couple, schematic for the other blocks. The other rows of this design are in the README.
+The Attempt 2 figures are from `signoff sim signoff/cerastep.toml BENCH` on commit 5e58724 with extracted pga_cell, pga_mux and pga_couple and the other blocks from their schematics: sweep, passband, noise, two_tone, power, gain_step, wake_up, pd_current, fast_settle and fast_settle_far at tt, slow_cold, slow_hot and fast_hot, range and mismatch with 30 samples and gain_step and fast_settle with 10 samples at slow_cold, and model at tt. The before figures are from the sign-off run on 4963c6c. The settle pairs were not touched, and `make settle-pair` still reads raised-corner ratios of 46 or more at slow_cold and at most 0.062 nA of switch leakage at fast_hot.

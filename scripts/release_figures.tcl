@@ -36,6 +36,17 @@ if {[info exists env(SIGNOFF_DIR)]} {
     }
 }
 
+# Time and output columns of one record
+proc read_record {path} {
+    set times {}
+    set output {}
+    foreach row [measure::read_rows $path 2] {
+        lappend times [lindex $row 0]
+        lappend output [lindex $row 1]
+    }
+    return [list $times $output]
+}
+
 if {[catch {
     set zero {}
     set peak {}
@@ -46,12 +57,7 @@ if {[catch {
         if {![regexp {_([01])\.txt$} $record -> phase]} {
             error "$record does not say its release phase (_0.txt or _1.txt)"
         }
-        set times {}
-        set output {}
-        foreach row [measure::read_rows $record 2] {
-            lappend times [lindex $row 0]
-            lappend output [lindex $row 1]
-        }
+        lassign [read_record $record] times output
 
         # Level from the release on, and the step a release on the peak leaves behind
         set release [expr {$phase ? $peak_release : $zero_release}]
@@ -80,12 +86,7 @@ if {[catch {
     # Level of the tone-free records from the zero-crossing release on
     set offset {}
     foreach record $offsets {
-        set times {}
-        set output {}
-        foreach row [measure::read_rows $record 2] {
-            lappend times [lindex $row 0]
-            lappend output [lindex $row 1]
-        }
+        lassign [read_record $record] times output
         set settle [expr {1e6 * [dict get [measure::settle $times $output $zero_release $period $tolerance] settle]}]
         puts [format "%s: no tone, level settles in %.3f us" [file tail $record] $settle]
         lappend offset $settle

@@ -15,7 +15,9 @@ xdut vdd 0 inp inn outp outn vref gain3 gain2 gain1 gain0 step2 step1 step0 load
 
 * Go straight to gmin stepping. Plain Newton iterations from this start fail at nearly every point,
 * and the stepping clears every node before it begins, so the skipped attempt only cost time.
-.options noopiter
+* Step gmin by at most 3 rather than 10, because fewer steps then fail and are taken again. A slow_cold
+* mismatch sample went from 81 s to 57 s and the tt sweep from 88 s to 64 s, with every figure unchanged.
+.options noopiter gminfactor=3
 
 * supply and the system reference
 vsupply vdd 0 {vdd}

@@ -1,6 +1,9 @@
 Cerastep two-tone intermodulation at maximum gain
 
 .include $ROOT/benches/dut.spice
+* Use KLU, which took this bench at tt from 181 s to 88 s with IM3 within 0.02 dB. The gain-change
+* benches keep the default solver, which ran a 7 to 8 change at tt in a third of KLU's time.
+.options klu
 .include $ROOT/benches/words.spice
 .param code=15 word=7 vcm_in={vdd-0.8} tone_a=0 tone_f1=10meg tone_f2=11meg
 

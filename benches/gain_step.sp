@@ -12,6 +12,11 @@ rpd pd_drive pd 1k
 vsettle settle_drive 0 0
 rsettle settle_drive settle 1k
 
+* Tighten the truncation error test, so that the steps resolve the 20 ns glitch at the word change.
+* At the default trtol of 7 the glitch of a 7 to 8 change at slow_hot read 81 mV against 9.4 mV with
+* a 0.5 ns cap, and its tail set that record's tone-swing figure. The run time is unchanged.
+.options trtol=1
+
 * record only what the settling script reads
 .save v(outp) v(outn) v(xdut.vbn) v(xdut.vcn)
 

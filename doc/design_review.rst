@@ -337,10 +337,17 @@ finding below names the run that shows it. No limit, tone or window was changed.
        two_tone ran three passes of 3 us at a 0.5 ns step, and the settling benches ran at a
        20 ns step.
      - serious
-     - See finding 15 for the bench changes. Timed on one machine, with other simulations
-       running beside both runs, ``signoff run`` of both configurations took 18,521 CPU s on
-       commit 7f5297f and 9,989 CPU s on commit 5070e9a (54 %). Paired runs of each bench at tt
-       alone gave 20,293 s against 9,674 s (48 %), counting the runs of every corner, sample and
-       fault. The halving is therefore met bench by bench but not shown by the whole runs.
+     - See finding 15 for the bench changes. Every whole-circuit operating point took 600 to
+       1,000 Newton iterations of dynamic gmin stepping. The benches now step gmin by a factor
+       of 3 rather than 10, with which a slow_cold mismatch sample took 57 s rather than 81 s,
+       every figure the same to its printed digit.
+       two_tone runs on KLU (181 s to 88 s at tt), and the team's rows are ordered longest run
+       first, because signoff starts the runs in the order of the rows. gain_step sets trtol to
+       1, since at the default the time step crossed the 20 ns glitch of a word change coarsely
+       and the tone-swing figure moved by up to 0.5 us between runs of the same circuit
+       (failures/gain-step-switch-glitch.md). Timed on one machine with nothing else running,
+       ``signoff run`` of both configurations took 18,958 CPU s on commit 7f5297f and 7,473 CPU s
+       on commit f9b9c4b (39 %). The trtol change added about 1 % to gain_step, and a clean
+       clone's .ci/run with it took 18 min 48 s on 8 cores.
      - ``signoff run`` of both configurations timed on the same machine before and after, and
        .ci/run on a clean clone

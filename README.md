@@ -51,9 +51,9 @@ Every corner, the mismatch statistics, the settling transients and the model's p
 datasheet, [doc/datasheet.md](doc/datasheet.md), which `make datasheet` generates from the same run.
 A single figure is reproduced with `make BENCH CORNER=...`, for example `make sweep CORNER=slow_cold`.
 
-The table comes from `signoff run` of both configurations on the working tree of commit 5070e9a, and
-the datasheet from the sign-off run of `.ci/run` (`make check`) on a clean clone of that commit, both
-transistor level with the drawn leaves extracted and every other block from its schematic.
+The table and the datasheet come from the sign-off run of `.ci/run` (`make check`) on a clean clone
+of commit f601ff5, transistor level with the drawn leaves extracted and every other block from its
+schematic.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
@@ -67,7 +67,7 @@ transistor level with the drawn leaves extracted and every other block from its 
 | power at code 15, buffer included | 9 mW at tt | 5.66 mW | 8.73 mW (fast_hot, stretch row) |
 | step DAC loop phase margin | 60 deg or more | 80.7 deg | 73.2 deg (fast_hot) |
 | bias start-up, worst of 1 us and 100 us ramps and pd falling | 10 us | 3.51 us | 5.79 us (slow_cold) |
-| output settling after a gain change (gain_step_settle) | 40 us | 2.7 us | 31.0 us (slow_cold sample 3, 10 mismatch samples) |
+| output settling after a gain change (gain_step_settle) | 40 us | 3.1 us | 30.9 us (slow_cold sample 3, 10 mismatch samples) |
 | model against transistors at 1 MHz, every code, both step ends (model_agreement) | 0.3 dB | 0.029 dB | 0.063 dB (fast_hot) |
 | supply current with pd high, code 15, output loads in place (pd_current_typical, pd_current_corners) | 1 uA at tt, 10 uA | 3.1 nA | 43.0 nA (fast_hot) |
 | gain within 0.2 dB and output level within 5 mV after pd falls (wake_up) | 20 us | 5.4 us | 6.4 us (slow_hot) |

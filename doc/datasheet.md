@@ -149,8 +149,8 @@ The two_tone bench sets the input for 50 mV peak per tone at the output with .ac
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| tone level reached (mV) |  |  | 50.07 | 50.12 | 50.08 | 50.06 |  |
-| IM3 at 9 MHz (dBc) |  |  | -42.7 | -33.5 | -42.3 | -52.2 |  |
+| tone level reached (mV) |  |  | 50.04 | 50.12 | 50.08 | 50.06 |  |
+| IM3 at 9 MHz (dBc) |  |  | -42.7 | -33.5 | -42.3 | -52.3 |  |
 | IM3 at 12 MHz (dBc) |  |  | -39.9 | -32.5 | -40.0 | -46.1 |  |
 | IM3, worse side (dBc) | im3 | at most -30 dBc | -39.9 | -32.5 | -40.0 | -46.1 | met |
 
@@ -176,9 +176,9 @@ Mismatch runs use fixed seeds at slow_cold, untrimmed: the mismatch bench (step 
 | range at step word 0 (dB) | range | 30 | 26.92 | 0.58 | 25.91 | 28.24 |  |  |  |
 | range at step word 7 (dB) | range | 30 | 43.61 | 0.83 | 42.31 | 45.33 |  |  |  |
 | range error, worse end (%) | range | 30 | 10.26 | 1.93 | 5.87 | 13.64 | range_mismatch | at most 15.0 % | met |
-| output settling after a gain change (us) | gain_step | 10 | 16.4 | 7.6 | 6.7 | 31.0 | gain_step_settle | at most 40 us | met |
-| vcn excursion after a gain change (mV) | gain_step | 10 | 72.1 | 0.7 | 71.0 | 73.1 |  |  |  |
-| vbn excursion after a gain change (%) | gain_step | 10 | 5.91 | 0.14 | 5.71 | 6.09 |  |  |  |
+| output settling after a gain change (us) | gain_step | 10 | 16.4 | 7.6 | 6.2 | 30.9 | gain_step_settle | at most 40 us | met |
+| vcn excursion after a gain change (mV) | gain_step | 10 | 72.3 | 0.7 | 70.8 | 73.1 |  |  |  |
+| vbn excursion after a gain change (%) | gain_step | 10 | 5.91 | 0.12 | 5.72 | 6.11 |  |  |  |
 
 30 of 30 mismatch samples are monotonic over the sixteen codes (row mismatch_monotonic, met).
 
@@ -190,26 +190,26 @@ The gain_step bench changes the gain word from 0 to 15 and from 7 to 8 at step w
 
 | Run | Change | Input common mode | Output settles (us) | vbn moves (%) | vcn moves (mV) |
 |---|---|---|---|---|---|
-| tt | 0 to 15 | 0.3 V | 2.64 | 9.56 | 111.73 |
-| tt | 7 to 8 | 0.3 V | 0.00 | 4.24 | 21.90 |
-| tt | 0 to 15 | vdd - 0.3 V | 2.71 | 6.13 | 85.93 |
-| tt | 7 to 8 | vdd - 0.3 V | 1.00 | 4.07 | 27.70 |
-| slow_hot | 0 to 15 | 0.3 V | 5.78 | 8.15 | 104.94 |
-| slow_hot | 7 to 8 | 0.3 V | 0.00 | 4.25 | 22.12 |
-| slow_hot | 0 to 15 | vdd - 0.3 V | 3.67 | 5.31 | 82.75 |
-| slow_hot | 7 to 8 | vdd - 0.3 V | 0.00 | 4.08 | 28.03 |
-| fast_hot | 0 to 15 | 0.3 V | 3.14 | 12.54 | 150.97 |
-| fast_hot | 7 to 8 | 0.3 V | 0.00 | 5.31 | 29.14 |
-| fast_hot | 0 to 15 | vdd - 0.3 V | 2.85 | 9.16 | 121.49 |
-| fast_hot | 7 to 8 | vdd - 0.3 V | 1.00 | 5.16 | 33.37 |
-| slow_cold sample 3 | 0 to 15 | 0.3 V | 30.99 | 6.05 | 72.01 |
-| slow_cold sample 3 | 7 to 8 | 0.3 V | 20.77 | 3.04 | 15.91 |
-| slow_cold sample 3 | 0 to 15 | vdd - 0.3 V | 20.73 | 3.63 | 55.77 |
-| slow_cold sample 3 | 7 to 8 | vdd - 0.3 V | 19.76 | 2.99 | 22.70 |
+| tt | 0 to 15 | 0.3 V | 3.13 | 9.54 | 111.46 |
+| tt | 7 to 8 | 0.3 V | 0.00 | 4.20 | 21.75 |
+| tt | 0 to 15 | vdd - 0.3 V | 2.69 | 6.19 | 86.02 |
+| tt | 7 to 8 | vdd - 0.3 V | 1.02 | 4.05 | 27.73 |
+| slow_hot | 0 to 15 | 0.3 V | 5.75 | 8.16 | 104.83 |
+| slow_hot | 7 to 8 | 0.3 V | 0.00 | 4.23 | 21.69 |
+| slow_hot | 0 to 15 | vdd - 0.3 V | 3.66 | 5.32 | 82.77 |
+| slow_hot | 7 to 8 | vdd - 0.3 V | 0.00 | 4.11 | 28.52 |
+| fast_hot | 0 to 15 | 0.3 V | 3.65 | 12.54 | 150.80 |
+| fast_hot | 7 to 8 | 0.3 V | 0.00 | 5.28 | 28.91 |
+| fast_hot | 0 to 15 | vdd - 0.3 V | 2.94 | 9.04 | 121.71 |
+| fast_hot | 7 to 8 | vdd - 0.3 V | 1.01 | 5.17 | 33.50 |
+| slow_cold sample 3 | 0 to 15 | 0.3 V | 30.93 | 6.03 | 72.06 |
+| slow_cold sample 3 | 7 to 8 | 0.3 V | 20.74 | 2.97 | 15.91 |
+| slow_cold sample 3 | 0 to 15 | vdd - 0.3 V | 20.74 | 3.63 | 55.96 |
+| slow_cold sample 3 | 7 to 8 | vdd - 0.3 V | 19.71 | 2.94 | 22.76 |
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| output settling, worst change (us) | gain_step_settle_corners | at most 40 us | 2.7 | - | 5.8 | 3.1 | met |
+| output settling, worst change (us) | gain_step_settle_corners | at most 40 us | 3.1 | - | 5.8 | 3.6 | met |
 
 Row gain_step_settle holds every mismatch sample to at most 40 us (met). Allow this settling time after a gain change before you use the output.
 
@@ -249,7 +249,7 @@ The pd_current bench holds pd high at code 15 with the output loads in place and
 | trailing window alone, perfect circuit (us) |  |  | 0.80 | - | 0.74 | 0.80 |  |
 | tone's own step at the release (mV) |  |  | 10.16 | - | 5.33 | 12.32 |  |
 | far common modes, release on a zero crossing (us) | fast_settle_far | at most 40 us | 1.35 | 1.22 | 0.58 | 1.35 | met |
-| far common modes, release on the peak (us) | fast_settle_far_peak | at most 40 us | 5.54 | 6.46 | 6.07 | 4.67 | met |
+| far common modes, release on the peak (us) | fast_settle_far_peak | at most 40 us | 5.54 | 6.40 | 6.07 | 4.67 | met |
 | far common modes, capture at a peak release (mV) |  |  | 21.22 | 22.40 | 16.43 | 16.53 |  |
 
 At slow_cold the fast_settle bench runs 10 mismatch samples with fixed seeds. Each sample's figures are read from its own folder, transistors.
@@ -258,10 +258,10 @@ At slow_cold the fast_settle bench runs 10 mismatch samples with fixed seeds. Ea
 |---|---|---|---|---|---|---|---|---|---|
 | fast settling, release on a zero crossing (us) | fast_settle | 10 | 1.290 | 0.310 | 0.697 | 1.698 | fast_settle | at most 1 us | pending |
 | fast settling, release on the peak (us) | fast_settle | 10 | 6.759 | 0.144 | 6.574 | 7.011 |  |  |  |
-| capture at a peak release (mV) | fast_settle | 10 | 22.59 | 2.15 | 19.82 | 26.04 |  |  |  |
+| capture at a peak release (mV) | fast_settle | 10 | 22.60 | 2.15 | 19.88 | 26.07 |  |  |  |
 | fast settling, tone removed (us) | fast_settle | 10 | 0.000 | 0.000 | 0.000 | 0.000 | fast_settle_offset | at most 1 us | met |
 
-When settle falls, the couplings keep the part of the input signal that the raised corner had not yet passed, and that part then decays with the couplings' plain time constant. A slow signal at the input therefore leaves a step at the output on release. A tone well above the raised corner leaves little, and how much depends on its phase at the release. Released on the peak of the 1 MHz tone, the one-period output level steps by up to 26.0 mV with the input common mode at vcm (fast_settle bench, every corner and sample), and by up to 22.4 mV at the ends of the input common-mode range (fast_settle_far bench).
+When settle falls, the couplings keep the part of the input signal that the raised corner had not yet passed, and that part then decays with the couplings' plain time constant. A slow signal at the input therefore leaves a step at the output on release. A tone well above the raised corner leaves little, and how much depends on its phase at the release. Released on the peak of the 1 MHz tone, the one-period output level steps by up to 26.1 mV with the input common mode at vcm (fast_settle bench, every corner and sample), and by up to 22.4 mV at the ends of the input common-mode range (fast_settle_far bench).
 
 ## Start-up and step DAC
 

@@ -37,8 +37,8 @@ foreach common 0 1
     end
     reset
 
-    * Cap the step at 62.5 ns, 16 points a tone period. Against a 20 ns cap this moved the settling
-    * figures by 0.10 us at most, at tt and in the first six slow_cold samples.
+    * Cap the step at 62.5 ns, 16 points a tone period. With trtol 1 the settling figures read within
+    * 0.06 us of a 20 ns cap at tt, slow_hot, fast_hot and slow_cold sample 4.
     tran 20n 62u 0 62.5n
     let output = v(outp) - v(outn)
     let bias_n = v(xdut.vbn)

@@ -19,7 +19,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all build netlists ctrl layout layout-png test gains signoff check pending clean crossings mismatch-long im3-split \
-	logic flow model-sweep datasheet $(BENCHES)
+	logic flow model-sweep datasheet symbols $(BENCHES)
 
 all: build
 
@@ -53,6 +53,12 @@ build/layout/pga_group4.mag: layout/pga_group4.tcl layout/pga_cell.tcl layout/pg
 layout-png: layout
 	$(PYTHON) scripts/layout_png.py build/layout/pga_group4.gds pga_group4 doc/pga_group4.png
 
+# Regenerate the xschem symbols of the leaves that have none of their own and of cerastep
+SYMBOL_CELLS := pga_cell pga_mux pga_couple pga_couple2 pga_couple1 out_couple bias_gm step_dac out_buffer
+symbols: netlists
+	$(TCLSH) scripts/symbols.tcl xschem $(foreach cell,$(SYMBOL_CELLS),$(cell) build/netlist/$(cell).spice) \
+		cerastep spice/cerastep.spice
+
 # Synthesise the control logic to the kit's cells
 ctrl: $(CTRL)
 
@@ -71,6 +77,7 @@ test: build
 	$(TCLSH) tests/test_model.tcl
 	$(TCLSH) tests/test_logic.tcl
 	$(TCLSH) tests/test_datasheet.tcl
+	$(TCLSH) tests/test_symbols.tcl
 
 # One bench at one corner, for example: make sweep CORNER=slow_cold
 $(BENCHES): build

@@ -1,0 +1,37 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=primitive
+format="@spiceprefix@name @pinlist out_couple"
+template="name=x1 spiceprefix=X"
+generated="by scripts/symbols.tcl from the .subckt line"
+}
+V {}
+S {}
+E {}
+L 4 -80 -50 80 -50 {}
+L 4 80 -50 80 50 {}
+L 4 80 50 -80 50 {}
+L 4 -80 50 -80 -50 {}
+L 4 -40 70 -40 50 {}
+B 5 -42.5 67.5 -37.5 72.5 {name=vss dir=inout}
+T {vss} -36 34 0 0 0.15 0.15 {}
+L 4 -100 -30 -80 -30 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=ap dir=in}
+T {ap} -75 -36 0 0 0.15 0.15 {}
+L 4 -100 -10 -80 -10 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=an dir=in}
+T {an} -75 -16 0 0 0.15 0.15 {}
+L 4 80 -30 100 -30 {}
+B 5 97.5 -32.5 102.5 -27.5 {name=yp dir=out}
+T {yp} 75 -36 0 1 0.15 0.15 {}
+L 4 80 -10 100 -10 {}
+B 5 97.5 -12.5 102.5 -7.5 {name=yn dir=out}
+T {yn} 75 -16 0 1 0.15 0.15 {}
+L 4 -100 10 -80 10 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=vb dir=in}
+T {vb} -75 4 0 0 0.15 0.15 {}
+L 4 -100 30 -80 30 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=settle_n dir=in}
+T {settle_n} -75 24 0 0 0.15 0.15 {}
+T {@name} -80 -86 0 0 0.2 0.2 {}
+T {out_couple} -80 74 0 0 0.2 0.2 {}

@@ -139,6 +139,14 @@ datasheet from that run, the open items):
 make check
 ```
 
+### Placing Cerastep in your own schematic
+
+xschem/cerastep.sym places the amplifier in an xschem schematic. Its netlist line carries the ports in
+the order of the subcircuit in spice/cerastep.spice, and the netlist includes that file by its path
+from the project root, so run ngspice from there or give it the root in its source path. The blocks
+that the subcircuit instantiates come from `make build` (build/netlist, build/ctrl) and spice/. Each
+analog leaf has a symbol of its own in xschem/, which `make symbols` writes from the leaf's netlist.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -188,7 +196,8 @@ make check
 | `make model CORNER=C` | the model's block runs, its Icarus sweep and the whole circuit at step words 0 and 7, and the model's worst error |
 | `make logic` | the self-checking bench around the model and the reset test of the mapped logic |
 | `make flow` | cerastep_ctrl through the stock OpenROAD flow, slack at the slow and fast corners and violations |
-| `make test` | tests of the measurement, model, logic and datasheet scripts and of the logic netlist in ngspice |
+| `make symbols` | the xschem symbols of the analog leaves and of cerastep, from their subcircuit port lines |
+| `make test` | tests of the measurement, model, logic, datasheet and symbol scripts, of the logic netlist in ngspice, and of the cerastep symbol in a netlisted schematic |
 | `make signoff` | the whole sign-off run of both configurations |
 | `make model-sweep` | the model at every code and step word from 1 kHz to 1 GHz, with each corner's parameters from the sign-off run, into build/model_sweep |
 | `make datasheet` | doc/datasheet.md and its plots from the last sign-off run and the model sweep |

@@ -15,6 +15,20 @@ proc check {name condition} {
     }
 }
 
+# Whole files as text
+proc read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
 # Print the totals and exit non-zero when a check failed
 proc finish {{label ""}} {
     global passed failed

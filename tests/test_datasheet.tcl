@@ -31,19 +31,6 @@ proc copy_fixture {name} {
     return $copy
 }
 
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # Nearest point of a plot's data file to a time in us
 proc point_at {path time} {
     set best {}

@@ -7,19 +7,6 @@ file delete -force $scratch
 file mkdir $scratch
 cd $root
 
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # Ports of a .subckt line, continuation lines included
 proc ports_of {text cell} {
     regsub -all {\n\+} $text { } text

@@ -351,3 +351,9 @@ finding below names the run that shows it. No limit, tone or window was changed.
        clone's .ci/run with it took 18 min 48 s on 8 cores.
      - ``signoff run`` of both configurations timed on the same machine before and after, and
        .ci/run on a clean clone
+   * - 28
+     - The documents did not call the IM3 tones differential, and the datasheet gave no window
+       for changing the words and rst_n against load.
+     - minor
+     - The datasheet gives both, and the README's IM3 row says differential.
+     - two_tone; the flow's timing of the words

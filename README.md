@@ -62,7 +62,7 @@ schematic.
 | step error from the mean step (stretch row) | 0.15 dB | 0.030 dB | 0.110 dB (slow_cold) |
 | lower -3 dB point at code 15, step word 7 | 200 kHz or less | 111.2 kHz | 136.9 kHz (fast_hot) |
 | upper -3 dB point at code 15, step word 7 | 20 MHz or more | 37.5 MHz | 31.0 MHz (slow_cold) |
-| IM3 at 50 mV per tone out, 10 and 11 MHz | -30 dBc or less | -39.9 dBc | -32.5 dBc (slow_cold) |
+| IM3 at 50 mV per tone differential out, 10 and 11 MHz | -30 dBc or less | -39.9 dBc | -32.5 dBc (slow_cold) |
 | input-referred noise at 1 MHz, code 15 | 15 nV/rtHz at tt | 11.8 nV/rtHz | 14.2 nV/rtHz (slow_hot, stretch row) |
 | power at code 15, buffer included | 9 mW at tt | 5.66 mW | 8.73 mW (fast_hot, stretch row) |
 | step DAC loop phase margin | 60 deg or more | 80.7 deg | 73.2 deg (fast_hot) |

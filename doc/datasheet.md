@@ -32,7 +32,7 @@ Fifteen identical nMOS-only gain cells form five sections (S8a, S8b, S4, S2 and 
 | load | 2 pF and 10 kOhm from each output to vss |
 | word rate of load | 10.0 MHz or less, the rate that the control logic is timed for (the load clock of flow/cerastep_ctrl.sdc, which the flow bench times) |
 
-To change the gain, you present both words and pulse load high. The latches are transparent while load is high, so the gain follows the pins during the pulse and holds when load falls. rst_n low clears both words, which bypasses every section. The cells need no calibration or trim. The benches drive the input from 50 Ohm per side and the word pins through 1 kOhm with 1 ns edges.
+To change the gain, you present both words and pulse load high. The latches are transparent while load is high, so the gain follows the pins during the pulse and holds when load falls. Change the words and rst_n no sooner than 5 ns after load falls and no later than 10 ns before load rises, the window for which the control logic is timed. rst_n low clears both words, which bypasses every section. The cells need no calibration or trim. The benches drive the input from 50 Ohm per side and the word pins through 1 kOhm with 1 ns edges.
 
 ## How the figures were made
 
@@ -145,7 +145,7 @@ The passband bench runs .ac from 1 kHz to 1 GHz at code 15, step word 7, transis
 
 ## Intermodulation
 
-The two_tone bench sets the input for 50 mV peak per tone at the output with .ac, then runs .tran with tones at 10 and 11 MHz at code 15, step word 7, and takes the products at 9 and 12 MHz from a 2 us window, transistors.
+The two_tone bench sets the input for 50 mV peak per tone differential (outp - outn), 25 mV on each output, with .ac, then runs .tran with tones at 10 and 11 MHz at code 15, step word 7, and takes the products at 9 and 12 MHz from a 2 us window, transistors.
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|---|

@@ -589,9 +589,9 @@ if {[catch {
     lappend doc "To change the gain, you present both words and pulse load high. The latches are\
         transparent while load is high, so the gain follows the pins during the pulse and holds when load\
         falls. Change the words and rst_n no sooner than 5 ns after load falls and no later than 10 ns\
-        before load rises, the window for which the control logic is timed. rst_n low clears both words, which bypasses every section. The cells need no calibration\
-        or trim. The benches drive the input from 50 Ohm per side and the word pins through 1 kOhm with\
-        1 ns edges." ""
+        before load rises, the window for which the control logic is timed. rst_n low clears both\
+        words, which bypasses every section. The cells need no calibration or trim. The benches drive\
+        the input from 50 Ohm per side and the word pins through 1 kOhm with 1 ns edges." ""
 
     lappend doc "## How the figures were made" ""
     lappend doc "Unless a table says otherwise, every figure is from the whole-circuit sign-off run\
@@ -719,8 +719,8 @@ if {[catch {
     # Intermodulation
     lappend doc "## Intermodulation" ""
     lappend doc "The two_tone bench sets the input for 50 mV peak per tone differential (outp - outn),\
-        25 mV on each output, with .ac, then runs .tran with tones at 10 and 11 MHz at code 15, step word 7, and takes the products at 9 and 12 MHz\
-        from a 2 us window, transistors." ""
+        25 mV on each output, with .ac, then runs .tran with tones at 10 and 11 MHz at code 15, step\
+        word 7, and takes the products at 9 and 12 MHz from a 2 us window, transistors." ""
     lappend doc [table [corner_header] [list \
         [log_line "tone level reached (mV)" two_tone post.log tone_mv 2] \
         [log_line "IM3 at 9 MHz (dBc)" two_tone post.log im3_low_dbc 1] \
